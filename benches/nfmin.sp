@@ -1,0 +1,42 @@
+bowvane minimum noise figure from a source-impedance sweep at 2.44 GHz
+.include circuits/bowvane.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* zs = rs + j xs at 2.44 GHz: a lossless 10 nH and a series capacitor set xs
+.param rs=50 xs=0 lx=10n
+.param cx={1/(6.2831853*2.44g*(6.2831853*2.44g*lx - xs))}
+
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* pd held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpd pdin 0 0 vdrive vdrive pd sky130_fd_sc_hd__inv_1
+
+* source resistor at 290 K, reactances noiseless
+vsource source 0 dc 0 ac 1
+rsource source nr {rs} temp=16.85
+lsource nr nx {lx}
+csource nx rfin {cx}
+cpadin rfin 0 150f
+xdut vdd 0 pd rfin rfout bowvane
+cpadout rfout 0 150f
+rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+echo "rs xs inoise" > nfmin.txt
+foreach r 50 15 30 60 120
+  foreach x 0 -60 -20 20 60
+    alterparam rs=$r
+    alterparam xs=$x
+    reset
+    noise v(rfout) vsource lin 1 2.44g 2.44g
+    setplot noise1
+    let inz = inoise_spectrum
+    echo "$r $x $&inz" >> nfmin.txt
+    destroy all
+  end
+end
+.endc
+.end

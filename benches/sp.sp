@@ -1,0 +1,30 @@
+bowvane s-parameters, 0.1 to 20 GHz, then the operating point
+.include circuits/bowvane.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+
+* pd held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+* 50 ohm ports with 150 fF pads
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+cpadin rfin 0 150f
+xdut vdd 0 pd rfin rfout bowvane
+cpadout rfout 0 150f
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+set num_threads=1
+* 20 MHz steps put five points in 2.40 to 2.48 GHz
+sp lin 996 100meg 20g
+wrs2p sp.s2p
+op
+let vd2 = v(xdut.xrf.d2)
+let vds5 = v(xdut.vs4)
+echo "vd2 = $&vd2" > op.txt
+echo "vds5 = $&vds5" >> op.txt
+.endc
+.end

@@ -1,0 +1,30 @@
+bowvane start-up: slow supply ramp with pd low, then a pd wake-up
+.include circuits/bowvane.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply ramps from zero over 20 us
+vdd vdd 0 pwl(0 0 20u {vdd})
+
+* pd low from the ramping supply, then high from 35 to 36 us
+vpdin pdin 0 pwl(0 0 20u {vdd} 35u {vdd} 35.001u 0 36u 0 36.001u {vdd})
+xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+rsource source rfin 50
+vsource source 0 0
+cpadin rfin 0 150f
+xdut vdd 0 pd rfin rfout bowvane
+cpadout rfout 0 150f
+rload rfout 0 50
+
+.control
+set num_threads=1
+save xdut.xref.nrb xdut.xref.nrbl
+* starts from all nodes at zero, as a real power-up does
+tran 100n 40u uic
+let vrb = v(xdut.xref.nrb) - v(xdut.xref.nrbl)
+meas tran vramp avg vrb from=30u to=34u
+meas tran vwake avg vrb from=39u to=40u
+let iref_ratio = vramp/vwake
+echo "iref_ratio = $&iref_ratio"
+.endc
+.end

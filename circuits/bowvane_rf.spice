@@ -1,0 +1,56 @@
+* bowvane rf core: input stage, gain stage, follower and coupling capacitors
+
+.subckt bowvane_rf VDD VSS PD RFIN G1 TANK G2 VS4 VBP VBN RFOUT
+
+* dc block into m1, bottom plate on the pad side
+* 3.2 pF, ten times ct so that it adds little series reactance
+xc1 RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* input device, gate reached through the finger poly
+* ct near 0.4 pF sets re[zin] near 40 ohm at the admittance peak; 10 uA/um
+rg1 G1 g1i 3
+xm1 d1 g1i s1 VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98
+rs1 s1 VSS 0.5
+
+* tank damping, two halves to keep poly current density under 0.4 mA/um
+* 220 ohm keeps mu above 1 below f0 and drops vds1 under 1.2 V at ff
+xr1a d1 TANK VSS sky130_fd_pr__res_high_po w=5.73 l=6.47
+xr1b d1 TANK VSS sky130_fd_pr__res_high_po w=5.73 l=6.47
+
+* coupling to the gain stage, bottom plate on the drain side
+xcc d1 G2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* gain stage with pmos current-source load
+* 8 uA/um keeps vgs2 low for the follower's headroom
+xm2 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
++ ad=23.2 as=24.65 pd=169.28 ps=179.86
+* long and wide for low vsd,sat at ss and 1.62 V
+xm3 d2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32
++ ad=23.2 as=24.65 pd=169.28 ps=179.86
+* holds the follower off in power-down, since d2 has no other path
+xm2off d2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* source follower into the 50 ohm port
+* 8 uA/um, wide for gm near 25 mS with body effect
+xm4 VDD d2 VS4 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
++ ad=34.8 as=36.25 pd=253.92 ps=264.5
+* l = 0.3 for output resistance, vds5 stays above 0.3 V at ff
+xm5 VS4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+* dc block to the port
+xco VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* estimated wire loads
+cw_g1 g1i VSS 20f
+cw_d1 d1 VSS 25f
+cw_g2 G2 VSS 15f
+cw_d2 d2 VSS 20f
+cw_vs4 VS4 VSS 30f
+* mim bottom plates, metal3 over field near 0.034 fF/um2
+cb_c1 RFIN VSS 54f
+cb_cc d1 VSS 14f
+cb_co RFOUT VSS 54f
+
+.ends bowvane_rf
