@@ -18,10 +18,10 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save xdut.xref.nrb xdut.xref.nrbl
+save xdut.xref.nrb xdut.xref.nrbs
 * starts from all nodes at zero, as a real power-up does
 tran 100n 40u uic
-let vrb = v(xdut.xref.nrb) - v(xdut.xref.nrbl)
+let vrb = v(xdut.xref.nrb) - v(xdut.xref.nrbs)
 meas tran vramp avg vrb from=30u to=34u
 meas tran vwake avg vrb from=39u to=40u
 let iref_ratio = vramp/vwake

@@ -2,9 +2,9 @@
 
 .subckt bowvane_rf VDD VSS PD RFIN G1 TANK G2 VS4 VBP VBN RFOUT
 
-* dc block into m1, bottom plate on the pad side
+* dc block into m1, top plate first, bottom plate on the pad side
 * 3.2 pF, ten times ct so that it adds little series reactance
-xc1 RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xc1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * input device, gate reached through the finger poly
 * ct near 0.4 pF sets re[zin] near 40 ohm at the admittance peak; 10 uA/um
@@ -18,8 +18,8 @@ rs1 s1 VSS 0.5
 xr1a d1 TANK VSS sky130_fd_pr__res_high_po w=5.73 l=6.47
 xr1b d1 TANK VSS sky130_fd_pr__res_high_po w=5.73 l=6.47
 
-* coupling to the gain stage, bottom plate on the drain side
-xcc d1 G2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* coupling to the gain stage, bottom plate on the tank side
+xcc G2 d1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gain stage with pmos current-source load
 * 8 uA/um keeps vgs2 low for the follower's headroom
@@ -39,7 +39,7 @@ xm4 VDD d2 VS4 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 * l = 0.3 for output resistance, vds5 stays above 0.3 V at ff
 xm5 VS4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
-* dc block to the port
+* dc block to the port, bottom plate on the port side
 xco VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * estimated wire loads

@@ -1,0 +1,143 @@
+.subckt bowvane_bias VDD VSS PD IREF G1 G2 VS4 VBP VBN
+
+* power-down inverter
+* drives the pull-ups and rt
+xmpi pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* static in both states
+xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nmos mirror from iref
+* diode, long for matching at low vds
+xmnin IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74
+* 2x, pb slews twice as fast
+xmnp pb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
++ ad=1.16 as=1.45 pd=10.32 ps=12.9
+* 2x, with xm3r sets m3 to 1.3 mA
+xmn3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
++ ad=1.16 as=1.45 pd=10.32 ps=12.9
+
+* pmos mirror
+* diode, 1 um fingers like its copies, short for a fast pb
+xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
++ ad=2.32 as=2.61 pd=20.64 ps=23.22
+* 29/16 of xmpb, sets m1 to 3.0 mA at tt
+xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=1 nf=29
++ ad=4.35 as=4.35 pd=38.7 ps=38.7
+* equal to xmpb, sets m5 to 2.0 mA at tt
+xmp5 VBN pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
++ ad=2.32 as=2.61 pd=20.64 ps=23.22
+* 11/16 of xmpb, offset current of 15 uA at tt
+xmpx G2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 nf=11
++ ad=1.74 as=1.74 pd=15.48 ps=15.48
+
+* replicas
+* one finger of m1, ratio trimmed for its lower vds
+xm1r g1r g1r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* m3 at l = 0.25, 1/74 of it trims m3 to 1.3 mA
+xm3r VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.25
++ ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+* m5 at l = 0.3, 1/80 of its width
+xm5r VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* r2, three units of rb
+* 20.8 kohm in all, r2 (c1 + ct) near 75 ns
+xr2a g1r r21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* second unit
+xr2b r21 r22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* third unit
+xr2c r22 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* rb2, three units of rb
+* 20.8 kohm in all, offset ix rb2 of 0.31 V at tt
+xrb2a VS4 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* second unit
+xrb2b rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* third unit
+xrb2c rb22 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+
+* power-down pull-downs and pull-ups
+* iref mirror off
+xmpd1 IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pmos sources and offset current off
+xmpd2 pb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* m3 off, drives its large gate
+xmpd3 VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m5 off
+xmpd4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* m1 off, small on the rf gate
+xmpd5 G1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* m2 off, small on the rf gate
+xmpd6 G2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wake one-shot
+* 499 kohm, rt ct near 0.49 us tracks r2 (c1 + ct)
+xrt pdb vt VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* about 1 pF timing mim
+xct vt VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* resets ct in about 2 ns while pd is high
+xmrst vt PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long, slow input with little crowbar current
+xmp6 x1 vt VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long, sets the threshold with xmp6
+xmn6 x1 vt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter, squares the edge
+xmp7 x2 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter
+xmn7 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* en = nor(pd, x2)
+* series pair twice as wide
+xmp8 x3 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair twice as wide
+xmp9 en x2 x3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum
+xmn8 en PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum
+xmn9 en x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* enb for the dummies, one gate delay
+xmp10 enb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum
+xmn10 enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bypass of r2 and dummies
+* 4 um for ss, 1.62 V, -40 C where vgs - vt is small
+xms1 g1r en G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half of xms1, takes its charge on g1
+xmd1a G1 enb G1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half of xms1, takes its charge on g1r
+xmd1b g1r enb g1r VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bypass of rb2 and dummies
+* same as xms1
+xms2 VS4 en G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half of xms2, on g2
+xmd2a G2 enb G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half of xms2, on vs4
+xmd2b VS4 enb VS4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends bowvane_bias

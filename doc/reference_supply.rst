@@ -1,0 +1,11 @@
+Reference current against supply
+================================
+
+The first reference used the 1:4 NMOS pair at l = 0.15 um without cascodes, at the current density of
+M1. The short-channel drain effect in that pair made the reference current follow the supply: the
+voltage across RB was 57.2, 67.8 and 77.3 mV at 1.62, 1.8 and 1.98 V (tt, plain ngspice runs of the
+bias blocks with the rf core). Every bias current followed it by about 15%.
+
+Cascodes on both sides of the pair (xmca, and xmcb four times wider) now hold the pair's drains at
+nearly equal voltages. The voltage across RB is 75.1, 77.4 and 79.2 mV over the same supplies, and
+gm1 times RB stays within -3% and +4% of tt over the four corners.

@@ -1,0 +1,28 @@
+Simulation notes
+================
+
+These are traps of ngspice 45 met while building the benches. They are not design failures, but each
+one cost a wrong or missing figure once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Seen
+     - Cause
+     - Action in the benches
+   * - ngspice ends with a segmentation fault and no output
+     - an ``op`` followed by an ``sp``, or two ``sp`` analyses, in one control block
+     - the sp bench runs one ``sp`` sweep, then the ``op`` for vd2 and vds5
+   * - wrs2p writes no file
+     - no ``.csparam Rbase``
+     - ``.csparam Rbase=50`` in the sp bench
+   * - supply current rings by about 1.2% from point to point when settled
+     - trapezoidal integration
+     - ``method=gear`` for every simulation
+   * - the transient tone is sampled at 20 to 30 ps steps, too coarse for a resampled DFT
+     - no global step limit, by design
+     - the tone's amplitude is a least-squares fit on the simulator's own time points
+   * - a 6 dB pad reads 9 dB of noise figure
+     - the load resistor's own noise
+     - the noise and nfmin benches load RFOUT with a noiseless 50 ohm

@@ -1,0 +1,17 @@
+Start-up sense and leakage
+==========================
+
+Two first start-up circuits failed in plain ngspice runs of a 20 us supply ramp with PD low. A
+pull-up gated by the reference's own NMOS gate line read a leakage state, with that line near 0.45 V
+and about 10 nA in the reference, as running, and never injected. A pull-up made of stacked diodes,
+drawing 1 to 9 nA, started the reference only 8 us after the ramp at ss.
+
+The sense is now a fixed pull-up of four long PMOS devices (80 um in all) against a narrow copy of the
+reference's NMOS. It draws 0.08 to 0.21 uA once running and injects whenever the reference current is
+near zero, whatever PD or the supply did. A weak hold on the NMOS gate line while the sense is high
+keeps leakage from half-starting the pair, so a broken injector shows as a dead reference instead of
+a slow one.
+
+With the planted fault startup_dead, in which the pull-up's gate is tied to VDD so that only the
+power-down preset sets the sense, the reference stays off after the ramp at tt, ss and ss_hot. At ff,
+85 C, leakage starts it during the ramp.
