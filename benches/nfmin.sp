@@ -18,6 +18,8 @@ vsource source 0 dc 0 ac 1
 rsource source nr {rs} temp=16.85
 lsource nr nx {lx}
 csource nx rfin {cx}
+* dc path for the operating point, noiseless so that it takes nothing from the figure
+rdcpath rfin 0 1g noisy=0
 cpadin rfin 0 150f
 xdut vdd 0 pd rfin rfout bowvane
 cpadout rfout 0 150f

@@ -11,11 +11,21 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RF_NETLIST = ROOT / "circuits" / "bowvane_rf.spice"
-TOP_NETLIST = ROOT / "circuits" / "bowvane.spice"
+CIRCUITS = ROOT / "circuits"
+TOP_NETLIST = CIRCUITS / "bowvane.spice"
+TOP_CELL = "bowvane"
 RF_CELL = "bowvane_rf"
+BIAS_CELL = "bowvane_bias"
+LEAF_CELLS = ("bowvane_ref", BIAS_CELL, RF_CELL)
 RF_ELEMENTS = ("xc1", "rg1", "xm1", "rs1", "xr1a", "xr1b", "xcc", "xm2", "xm3", "xm2off", "xm4",
                "xm5", "xco")
+BIASED = ("xm1", "xm2", "xm3", "xm4", "xm5")
+# r2 and rb2 of the bias block
+GATE_RESISTORS = ("xr2a", "xr2b", "xr2c", "xrb2a", "xrb2b", "xrb2c")
+# m1's diode replica, taken as an ac ground
+BIAS_NODES = {"g1r": "bias"}
+# the macro's pins in the decks
+DECK_PINS = ("vdd", "0", "pd", "rfin", "rfout")
 
 F0 = 2.44e9
 SPAN = (0.1e9, 20e9)
@@ -27,19 +37,16 @@ PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po"
 
-# bias targets
-M1_DENSITY = 10e-6
+# m2 from the current budget
 M2_CURRENT = 1.3e-3
 M2_DENSITY = 8e-6
-BUFFER_CURRENT = 2.0e-3
-M3_HEADROOM = 0.3
 
-# fixture of the rf block
+# pads of the benches
 PAD = 150e-15
-R2 = 20e3
-RB2 = 20e3
-# gives the open rfin node of the gate check a dc path
+# gives the open rfin pin of the gate check a dc path
 RFIN_OPEN = 1e6
+# below this a biased device counts as off
+LEAST_CURRENT = 1e-6
 
 FINGER_WIDTH = 5.0
 DIFFUSION_LENGTH = 0.29
@@ -110,29 +117,48 @@ def parse_element(line):
     raise SimulationError(f"element '{name}' has no place in the nodal model")
 
 
-def read_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: missing netlist")
-    elements = None
-    for line in logical_lines(path.read_text()):
-        words = line.lower().split()
-        if words[0] == ".subckt" and words[1] == cell:
-            elements = {}
-        elif words[0] == ".ends" and elements is not None:
-            return elements
-        elif elements is not None and not line.startswith("."):
-            element = parse_element(line)
-            elements[element.name] = element
-    raise SimulationError(f"{path}: no complete subcircuit {cell}")
+def read_subckt(paths, cell):
+    paths = [Path(path) for path in (paths if isinstance(paths, (list, tuple)) else [paths])]
+    for path in paths:
+        if not path.is_file():
+            raise SimulationError(f"{path}: missing netlist")
+        elements = None
+        for line in logical_lines(path.read_text()):
+            words = line.lower().split()
+            if words[0] == ".subckt" and words[1] == cell:
+                ports, elements = words[2:], {}
+            elif words[0] == ".ends" and elements is not None:
+                return ports, elements
+            elif elements is not None and not line.startswith("."):
+                element = parse_element(line)
+                elements[element.name] = element
+    raise SimulationError(f"{', '.join(map(str, paths))}: no complete subcircuit {cell}")
+
+
+def read_cell(paths, cell):
+    return read_subckt(paths, cell)[1]
 
 
 def read_coils(path):
-    elements = read_cell(path, "bowvane")
+    elements = read_cell(path, TOP_CELL)
     try:
         return {name: elements[name].value for name in ("lg", "rlg", "l2", "rl2")}
     except KeyError as missing:
         raise SimulationError(f"{path}: coil element {missing} not found") from None
+
+
+def read_gate_resistors(paths):
+    # as nodes of the rf block, the inner ones renamed
+    ports, elements = read_subckt(paths, BIAS_CELL)
+    chosen = {}
+    for name in GATE_RESISTORS:
+        if name not in elements:
+            raise SimulationError(f"{BIAS_CELL} has no {name}")
+        element = elements[name]
+        nodes = [BIAS_NODES.get(node, node if node in ports else f"xbias.{node}")
+                 for node in element.nodes]
+        chosen[f"xbias.{name}"] = replace(element, name=f"xbias.{name}", nodes=nodes)
+    return chosen
 
 
 # ngspice
@@ -156,7 +182,14 @@ def run_ngspice(deck, name, folder, ngspice="ngspice"):
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or " ".join(output.strip().splitlines()[-1:])
         raise SimulationError(f"ngspice run {name} failed (exit {result.returncode}): {detail}")
+    if transient_fallback(output):
+        log(f"note: run {name} reached its operating point only by ngspice's transient fallback")
     return output
+
+
+def transient_fallback(output):
+    # a failed op goes on as a transient without an error
+    return re.search(r"^\s*transient op started", output, re.I | re.M) is not None
 
 
 def printed_values(output, names, run):
@@ -216,63 +249,45 @@ def instance(name, nodes, model, params):
 
 @dataclass
 class Probe:
+    # terminal voltages from the source
     name: str
     model: str
     params: dict
-    vd: float
-    vs: float
-    vb: float
+    vds: float
+    vbs: float
+    vgs: float = None
     current: float = None
-    vg: float = None
 
     @property
-    def pmos(self):
-        return self.model == PFET
+    def sign(self):
+        return -1.0 if self.model == PFET else 1.0
 
 
 @dataclass
 class Device:
-    # matrices over (d, g, s) with the bulk as reference
+    # matrices over (d, g, s) with the bulk as reference, taken at F0
     conductance: np.ndarray
     capacitance: np.ndarray
-    vgs: float = 0.0
     current: float = 0.0
     vdsat: float = 0.0
 
     def admittance(self, w):
-        return self.conductance + 1j * w * self.capacitance
+        # the gate's loss grows as w squared and would be overstated below F0
+        conductance = self.conductance.copy()
+        conductance[1] *= (w / (2 * math.pi * F0)) ** 2
+        return conductance + 1j * w * self.capacitance
 
     @property
     def gm(self):
         return self.conductance[0, 1]
 
     @property
-    def gds(self):
-        return self.conductance[0, 0]
-
-    @property
-    def gmb(self):
-        return -self.conductance[0].sum()
-
-    @property
     def cgd(self):
         return -self.capacitance[1, 0]
 
     @property
-    def cgs(self):
-        return -self.capacitance[1, 2]
-
-    @property
-    def cgb(self):
-        return self.capacitance[1].sum()
-
-    @property
     def cdb(self):
         return self.capacitance[0, 0] - self.cgd
-
-    @property
-    def csb(self):
-        return self.capacitance[2, 2] - self.cgs
 
     @property
     def ct(self):
@@ -302,91 +317,65 @@ def mos_params(fingers, length, width=FINGER_WIDTH):
     return {"w": fingers * width, "l": length, "nf": fingers, **finger_geometry(fingers, width)}
 
 
-def terminal_sources(tag, probe, vg=None):
-    sources = [f"vd{tag} d{tag} 0 dc {probe.vd:.6g}",
-               f"vs{tag} s{tag} 0 dc {probe.vs:.6g}",
-               f"vb{tag} b{tag} 0 dc {probe.vb:.6g}"]
-    if vg is not None:
-        sources.append(f"vg{tag} g{tag} 0 dc {vg:.6g}")
-    return sources
-
-
-def gate_voltages(probes, header, folder, vmax, required=True):
-    lines = ["* gate sweep", *corner_lines(header), "vsweep sweep 0 0"]
+def gate_voltages(probes, corner):
+    # vgs for each probe's current, left unset where out of reach
+    lines = ["* gate sweep", *corner_lines(corner.header), "vsweep sweep 0 0"]
     body = ["run"]
     for index, probe in enumerate(probes):
-        lines.append(instance(f"xq{index}", [f"d{index}", f"g{index}", f"s{index}", f"b{index}"],
+        lines.append(instance(f"xq{index}", [f"d{index}", f"g{index}", "0", f"b{index}"],
                               probe.model, probe.params))
-        lines += terminal_sources(index, probe)
-        across = f"s{index} g{index}" if probe.pmos else f"g{index} s{index}"
-        lines.append(f"eg{index} {across} sweep 0 1")
+        lines += [f"vd{index} d{index} 0 dc {probe.vds:.9g}",
+                  f"vb{index} b{index} 0 dc {probe.vbs:.9g}",
+                  f"eg{index} g{index} 0 sweep 0 {probe.sign:g}"]
         body.append(f"wrdata sweep{index}.txt i(vd{index})")
-    lines.append(f".dc vsweep 0 {vmax:.4g} {SWEEP_STEP:g}")
-    run_ngspice("\n".join(lines) + "\n" + control(*body), "sweep", folder)
-    voltages = []
+    lines.append(f".dc vsweep 0 {corner.vdd + 0.2:.4g} {SWEEP_STEP:g}")
+    run_ngspice("\n".join(lines) + "\n" + control(*body), "sweep", corner.folder)
     for index, probe in enumerate(probes):
-        data = read_columns(Path(folder) / f"sweep{index}.txt", 2, "sweep")
-        vgs, current = data[:, 0], np.abs(data[:, 1])
+        data = read_columns(corner.folder / f"sweep{index}.txt", 2, "sweep")
+        sweep, current = data[:, 0], np.abs(data[:, 1])
         if not current.max() > probe.current > current[0]:
-            if required:
-                raise SimulationError(f"{probe.name} can't carry {probe.current:.4g} A at "
-                                      f"|VDS| = {abs(probe.vd - probe.vs):.3f} V")
-            voltages.append(None)
             continue
         upper = int(np.argmax(current > probe.current))
         fraction = (np.log(probe.current / current[upper - 1])
                     / np.log(current[upper] / current[upper - 1]))
-        voltages.append(vgs[upper - 1] + fraction * (vgs[upper] - vgs[upper - 1]))
-    return voltages
+        probe.vgs = probe.sign * (sweep[upper - 1] + fraction * (sweep[upper] - sweep[upper - 1]))
 
 
-def small_signal(probes, header, folder, name="devices"):
-    lines = ["* small signal", *corner_lines(header)]
+def characterise(probes, corner, name="devices"):
+    lines = ["* small signal", *corner_lines(corner.header)]
     body = ["op"]
     for index, probe in enumerate(probes):
-        vg = probe.vs - probe.vg if probe.pmos else probe.vs + probe.vg
+        levels = {"d": probe.vds, "g": probe.vgs, "s": 0.0, "b": probe.vbs}
         for terminal in "dgs":
             tag = f"{index}{terminal}"
             lines.append(instance(f"xq{tag}", [f"d{tag}", f"g{tag}", f"s{tag}", f"b{tag}"],
                                   probe.model, probe.params))
-            sources = terminal_sources(tag, probe, vg)
-            driven = "dsbg".index(terminal)
-            sources[driven] += " ac 1"
-            lines += sources
+            lines += [f"v{node}{tag} {node}{tag} 0 dc {level:.9g}"
+                      + (" ac 1" if node == terminal else "") for node, level in levels.items()]
         body += [f"print i(vd{index}g)", f"print @m.xq{index}g.m{probe.model}[vdsat]"]
     body.append(f"ac lin 1 {F0:g} {F0:g}")
     for index in range(len(probes)):
         vectors = [f"i(v{terminal}{index}{drive})" for drive in "dgs" for terminal in "dgs"]
         body.append(f"wrdata ac{index}.txt {' '.join(vectors)}")
-    output = run_ngspice("\n".join(lines) + "\n" + control(*body), name, folder)
+    output = run_ngspice("\n".join(lines) + "\n" + control(*body), name, corner.folder)
     names = [f"i(vd{index}g)" for index in range(len(probes))]
     names += [f"@m.xq{index}g.m{probe.model}[vdsat]" for index, probe in enumerate(probes)]
     values = printed_values(output, names, name)
     w = 2 * math.pi * F0
     devices = {}
     for index, probe in enumerate(probes):
-        data = read_columns(Path(folder) / f"ac{index}.txt", 27, name)[0]
+        data = read_columns(corner.folder / f"ac{index}.txt", 27, name)[0]
         currents = data[1::3] + 1j * data[2::3]
         # source currents flow out of the device terminals
         y = -currents.reshape(3, 3).T
-        device = Device(y.real.copy(), y.imag / w, vgs=probe.vg,
-                        current=abs(values[f"i(vd{index}g)"]),
+        device = Device(y.real.copy(), y.imag / w, current=abs(values[f"i(vd{index}g)"]),
                         vdsat=abs(values[f"@m.xq{index}g.m{probe.model}[vdsat]"]))
-        if probe.current and abs(device.current / probe.current - 1) > 0.01:
-            raise SimulationError(f"{probe.name}: {device.current:.4g} A at the found gate "
-                                  f"voltage, target {probe.current:.4g} A")
+        if probe.current is not None and abs(device.current - probe.current) > (
+                0.01 * probe.current + 1e-9):
+            raise SimulationError(f"{probe.name}: {device.current:.4g} A at its terminal "
+                                  f"voltages, expected {probe.current:.4g} A")
         devices[probe.name] = device
     return devices
-
-
-def characterise(probes, header, folder, vdd, name="devices", required=True):
-    targeted = [probe for probe in probes if probe.vg is None]
-    if targeted:
-        voltages = gate_voltages(targeted, header, folder, vdd + 0.2, required)
-        for probe, vgs in zip(targeted, voltages):
-            probe.vg = vgs
-    probes = [probe for probe in probes if probe.vg is not None]
-    return small_signal(probes, header, folder, name) if probes else {}
 
 
 # passives
@@ -398,20 +387,20 @@ class Passive:
     shunt: float = 0.0
 
 
-def characterise_passives(elements, header, folder):
+def characterise_passives(elements, corner):
     chosen = [element for element in elements.values() if element.model in (MIM, POLY)]
-    lines = ["* passives", *corner_lines(header)]
+    lines = ["* passives", *corner_lines(corner.header)]
     body = [f"ac lin 1 {F0:g} {F0:g}"]
     for index, element in enumerate(chosen):
         nodes = [f"a{index}", f"b{index}"] + (["0"] if element.model == POLY else [])
         lines.append(instance(f"xp{index}", nodes, element.model, element.params))
         lines += [f"va{index} a{index} 0 dc 0 ac 1", f"vb{index} b{index} 0 dc 0"]
         body.append(f"wrdata passive{index}.txt i(va{index}) i(vb{index})")
-    run_ngspice("\n".join(lines) + "\n" + control(*body), "passives", folder)
+    run_ngspice("\n".join(lines) + "\n" + control(*body), "passives", corner.folder)
     w = 2 * math.pi * F0
     passives = {}
     for index, element in enumerate(chosen):
-        data = read_columns(Path(folder) / f"passive{index}.txt", 6, "passives")[0]
+        data = read_columns(corner.folder / f"passive{index}.txt", 6, "passives")[0]
         y_aa = -(data[1] + 1j * data[2])
         y_ba = -(data[4] + 1j * data[5])
         if element.model == MIM:
@@ -509,15 +498,14 @@ def mu(s):
 @dataclass
 class Design:
     elements: dict
+    resistors: dict
     passives: dict
     devices: dict
     coils: dict
-    vbias: dict = field(default_factory=dict)
 
 
-def rf_block(design, circuit=None, without=()):
-    circuit = circuit or Circuit()
-    for element in design.elements.values():
+def stamp(circuit, elements, design, without=()):
+    for element in elements.values():
         if element.name in without:
             continue
         nodes = element.nodes
@@ -537,29 +525,32 @@ def rf_block(design, circuit=None, without=()):
     return circuit
 
 
+def rf_block(design, circuit=None, without=()):
+    return stamp(circuit or Circuit(), design.elements, design, without)
+
+
 def block_fixture(design, circuit):
+    # l2, r2 and rb2 as in the macro, rfin through lg to the pin rfpad
     coils = design.coils
     circuit.add("l", "tank", "l2m", coils["l2"])
     circuit.add("r", "l2m", "vdd", coils["rl2"])
-    circuit.add("r", "g1", "bias", R2)
-    circuit.add("r", "vs4", "g2", RB2)
+    circuit.add("l", "rfpad", "lgm", coils["lg"])
+    circuit.add("r", "lgm", "rfin", coils["rlg"])
+    stamp(circuit, design.resistors, design)
     circuit.add("c", "rfout", "vss", PAD)
     return circuit
 
 
 def gate_circuit(design, without=()):
     circuit = block_fixture(design, rf_block(design, without=without))
-    circuit.add("r", "rfin", "vss", RFIN_OPEN)
+    circuit.add("r", "rfpad", "vss", RFIN_OPEN)
     circuit.add("r", "rfout", "vss", Z0)
     return circuit
 
 
 def macro_circuit(design):
-    coils = design.coils
     circuit = block_fixture(design, rf_block(design))
     circuit.add("c", "rfpad", "vss", PAD)
-    circuit.add("l", "rfpad", "lgm", coils["lg"])
-    circuit.add("r", "lgm", "rfin", coils["rlg"])
     return circuit
 
 
@@ -571,19 +562,6 @@ def gate_impedance(m1, yd, w):
     y = m1.admittance(w)
     y_gg, y_gd, y_dg, y_dd = y[1, 1], y[1, 0], y[0, 1], y[0, 0]
     return 1 / (y_gg - y_gd * y_dg / (y_dd + yd))
-
-
-@dataclass
-class Figures:
-    qf: float
-    ceff: float
-    rezin: float
-    rezin_simple: float
-    rezin_peak: float
-    drain_loss_ratio: float
-    re_rfin_min: float
-    mu_min: float
-    s21_db: float
 
 
 def feedback_figures(m1, yd, w=2 * math.pi * F0):
@@ -633,180 +611,190 @@ def evaluate(design):
     qf, ceff, simple = feedback_figures(m1, yd, w)
     macro = macro_circuit(design)
     drain = yd + m1.admittance(w)[0, 0] - 1j * w * m1.cgd
-    return Figures(qf=qf, ceff=ceff, rezin=model_rezin(design, w), rezin_simple=simple,
-                   rezin_peak=rezin_peak(m1, yd, w),
-                   drain_loss_ratio=drain.real / drain.imag, re_rfin_min=re_rfin_min(macro),
-                   mu_min=mu_min(macro), s21_db=s21_db(macro))
+    return {"qf": qf, "ceff_ff": ceff * 1e15, "rezin_ohm": model_rezin(design, w),
+            "rezin_simple_ohm": simple, "rezin_peak_ohm": rezin_peak(m1, yd, w),
+            "drain_loss_ratio": drain.real / drain.imag, "re_rfin_min_ohm": re_rfin_min(macro),
+            "mu_min_model": mu_min(macro), "s21_model_db": s21_db(macro)}
 
 
-# dc operating point
+# operating point of the macro
 
 @dataclass
 class Corner:
     header: Path
     folder: Path
     vdd: float
+    netlists: list
 
+
+def device_path(element):
+    return f"@m.xdut.xrf.{element.name}.m{element.model}"
+
+
+def deck_nodes(corner):
+    # rf block node to node of the macro deck
+    rf_ports, _ = read_subckt(corner.netlists, RF_CELL)
+    top_ports, top = read_subckt(TOP_NETLIST, TOP_CELL)
+    rf = next((element for element in top.values() if element.model == RF_CELL), None)
+    if rf is None:
+        raise SimulationError(f"{TOP_NETLIST}: {TOP_CELL} has no {RF_CELL}")
+    pins = dict(zip(top_ports, DECK_PINS))
+
+    def node(name):
+        if name not in rf_ports:
+            return f"xdut.xrf.{name}"
+        net = rf.nodes[rf_ports.index(name)]
+        return pins.get(net, f"xdut.{net}")
+
+    return node
+
+
+def macro_deck(corner, title, rfin):
+    # the top with the benches' supply, pd low and rfout into its pad and 50 ohm
+    lines = [f"* {title}", *corner_lines(corner.header),
+             *(f".include {path}" for path in corner.netlists), f".include {TOP_NETLIST}",
+             f"vsupply vdd 0 dc {corner.vdd:.6g}",
+             "vpd pd 0 dc 0",
+             *rfin,
+             f"xdut {' '.join(DECK_PINS)} {TOP_CELL}",
+             f"cpadout rfout 0 {PAD:g}",
+             f"rload rfout 0 {Z0:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(elements, corner):
+    # node voltages, since the model's own vgs is taken inside its series resistances
+    devices = [element for element in elements.values() if element.model in (NFET, PFET)]
+    node = deck_nodes(corner)
+    terminals = {element.name: [node(name) for name in element.nodes] for element in devices}
+    nodes = sorted({name for names in terminals.values() for name in names} - {"0"})
+    currents = {element.name: f"{device_path(element)}[id]" for element in devices}
+    # one vector a print line
+    body = ["op", *(f"print v({name})" for name in nodes),
+            *(f"print {path}" for path in currents.values())]
+    source = ["vsource source 0 dc 0", f"rsource source rfin {Z0:g}", f"cpadin rfin 0 {PAD:g}"]
+    deck = macro_deck(corner, "operating point of the macro", source) + control(*body)
+    names = [f"v({name})" for name in nodes] + list(currents.values())
+    values = printed_values(run_ngspice(deck, "op", corner.folder), names, "op")
+    voltage = {name: values[f"v({name})"] for name in nodes} | {"0": 0.0}
+    probes = {}
+    for element in devices:
+        d, g, s, b = (voltage[name] for name in terminals[element.name])
+        probes[element.name] = Probe(element.name, element.model, element.params, vds=d - s,
+                                     vbs=b - s, vgs=g - s,
+                                     current=abs(values[currents[element.name]]))
+    off = [name for name in BIASED if probes[name].current < LEAST_CURRENT]
+    if off:
+        raise SimulationError(f"the macro's operating point leaves {', '.join(off)} off")
+    log("operating point: " + ", ".join(
+        f"{name} {1e3 * probes[name].current:.3f} mA at VDS {probes[name].vds:.3f} V"
+        for name in BIASED))
+    return probes
+
+
+# sizing
 
 def r1_value(passives):
     return 1 / sum(1 / passives[name].resistance for name in ("xr1a", "xr1b"))
 
 
-def m1_probe(elements, passives, coils, vdd, fingers=None):
-    element = elements["xm1"]
-    params = element.params
-    if fingers:
-        params = {**params, **mos_params(fingers, params["l"])}
-    current = M1_DENSITY * params["w"]
-    return Probe(f"m1_{fingers}" if fingers else "xm1", element.model, params,
-                 vd=vdd - current * (r1_value(passives) + coils["rl2"]),
-                 vs=current * elements["rs1"].value, vb=0.0, current=current)
-
-
-def bias_probes(elements, passives, coils, vdd, vd2, vs4):
-    return {
-        "xm1": m1_probe(elements, passives, coils, vdd),
-        "xm2": Probe("xm2", NFET, elements["xm2"].params, vd=vd2, vs=0, vb=0, current=M2_CURRENT),
-        "xm3": Probe("xm3", PFET, elements["xm3"].params, vd=vd2, vs=vdd, vb=vdd,
-                     current=M2_CURRENT),
-        "xm4": Probe("xm4", NFET, elements["xm4"].params, vd=vdd, vs=vs4, vb=0,
-                     current=BUFFER_CURRENT),
-        "xm5": Probe("xm5", NFET, elements["xm5"].params, vd=vs4, vs=0, vb=0,
-                     current=BUFFER_CURRENT),
-        "xm2off": Probe("xm2off", NFET, elements["xm2off"].params, vd=vd2, vs=0, vb=0, vg=0.0),
-    }
-
-
-def operating_point(elements, passives, coils, corner, iterations=6):
-    # rb2 closes a dc loop that puts d2 at vgs2 + vgs4
-    vd2, vs4 = 1.2, 0.6
-    for _ in range(iterations):
-        probes = bias_probes(elements, passives, coils, corner.vdd, vd2, vs4)
-        vgs2, vgs4 = gate_voltages([probes["xm2"], probes["xm4"]], corner.header, corner.folder,
-                                   corner.vdd + 0.2)
-        change = abs(vgs2 - vs4) + abs(vgs2 + vgs4 - vd2)
-        vs4, vd2 = vgs2, vgs2 + vgs4
-        if change < 1e-4:
-            break
-    else:
-        raise SimulationError(f"the M2 and M4 loop did not settle: VD2 moved {change:.3g} V")
-    if vd2 >= corner.vdd:
-        raise SimulationError(f"no headroom for M3: VD2 = VGS2 + VGS4 = {vgs2:.3f} + "
-                              f"{vgs4:.3f} V is above VDD = {corner.vdd} V")
-    return bias_probes(elements, passives, coils, corner.vdd, vd2, vs4)
-
-
-def bias_voltages(probes, vdd):
-    m1, m3, m5 = probes["xm1"], probes["xm3"], probes["xm5"]
-    return {"g1": m1.vs + m1.vg, "vbp": vdd - m3.vg, "vbn": m5.vg, "d2": m3.vd, "vs4": m5.vd,
-            "d1": m1.vd}
-
-
-def design_at(elements, passives, coils, corner, name="devices"):
-    probes = operating_point(elements, passives, coils, corner)
-    devices = characterise(list(probes.values()), corner.header, corner.folder, corner.vdd, name)
-    return Design(elements, passives, devices, coils, bias_voltages(probes, corner.vdd)), probes
-
-
-# sizing
-
-def resized(elements, name, fingers):
-    element = elements[name]
-    params = {**element.params, **mos_params(fingers, element.params["l"])}
-    return {**elements, name: replace(element, params=params)}
+def resized(params, fingers):
+    return {**params, **mos_params(fingers, params["l"])}
 
 
 def size_m2():
     return 2 * round(M2_CURRENT / M2_DENSITY / FINGER_WIDTH / 2)
 
 
-def size_m3(elements, corner):
-    length = elements["xm3"].params["l"]
-    vdd = corner.vdd
-    candidates = [Probe(f"m3_{fingers}", PFET, mos_params(fingers, length), vd=vdd - M3_HEADROOM,
-                        vs=vdd, vb=vdd, current=M2_CURRENT) for fingers in M3_FINGERS]
-    devices = characterise(candidates, corner.header, corner.folder, vdd, "m3_scan",
-                           required=False)
-    for fingers, probe in zip(M3_FINGERS, candidates):
-        if probe.name in devices and devices[probe.name].vdsat <= M3_HEADROOM:
+def m1_candidates(elements, passives, coils, m1):
+    # same gate node, current in proportion to the width
+    rs1 = elements["rs1"].value
+    series = r1_value(passives) + coils["rl2"] + rs1
+    candidates = []
+    for fingers in M1_FINGERS:
+        params = resized(m1.params, fingers)
+        shift = m1.current * (1 - params["w"] / m1.params["w"])
+        candidates.append(Probe(f"m1_{fingers}", m1.model, params, vds=m1.vds + shift * series,
+                                vbs=m1.vbs + shift * rs1, vgs=m1.vgs + shift * rs1))
+    return candidates
+
+
+def scan(elements, passives, coils, probes, corner):
+    # m2 and the m3 candidates at their real current and vds
+    m2, m3 = probes["xm2"], probes["xm3"]
+    targeted = [Probe("m2_sized", m2.model, resized(m2.params, size_m2()), vds=m2.vds,
+                      vbs=m2.vbs, current=m2.current)]
+    targeted += [Probe(f"m3_{fingers}", m3.model, resized(m3.params, fingers), vds=m3.vds,
+                       vbs=m3.vbs, current=m3.current) for fingers in M3_FINGERS]
+    gate_voltages(targeted, corner)
+    if targeted[0].vgs is None:
+        raise SimulationError(f"an M2 of {size_m2()} fingers can't carry {m2.current:.4g} A "
+                              f"at VDS = {m2.vds:.3f} V")
+    reached = [probe for probe in targeted if probe.vgs is not None]
+    candidates = m1_candidates(elements, passives, coils, probes["xm1"])
+    return characterise([*probes.values(), *reached, *candidates], corner)
+
+
+def size_m3(devices, vsd):
+    for fingers in M3_FINGERS:
+        device = devices.get(f"m3_{fingers}")
+        if device is not None and device.vdsat <= vsd:
             return fingers
-    raise SimulationError(f"no M3 of up to {M3_FINGERS[-1]} fingers saturates within "
-                          f"{M3_HEADROOM} V")
+    raise SimulationError(f"no M3 of up to {M3_FINGERS[-1]} fingers saturates at its VSD of "
+                          f"{vsd:.3f} V")
 
 
-def size_m1(design, corner):
-    candidates = [m1_probe(design.elements, design.passives, design.coils, corner.vdd, fingers)
-                  for fingers in M1_FINGERS]
-    devices = characterise(candidates, corner.header, corner.folder, corner.vdd, "m1_scan")
+def size(design, devices, vsd3):
+    sizes = {"m2": size_m2(), "m3": size_m3(devices, vsd3)}
+    elements = dict(design.elements)
+    for name, fingers in (("xm2", sizes["m2"]), ("xm3", sizes["m3"])):
+        elements[name] = replace(elements[name], params=resized(elements[name].params, fingers))
+    staged = replace(design, elements=elements,
+                     devices={**design.devices, "xm2": devices["m2_sized"],
+                              "xm3": devices[f"m3_{sizes['m3']}"]})
     w = 2 * math.pi * F0
-    yd = drain_admittance(design, w)
-    peaks = [rezin_peak(devices[probe.name], yd, w) for probe in candidates]
-    best = int(np.argmin([abs(peak - TARGET_REZIN) for peak in peaks]))
-    return M1_FINGERS[best], devices[candidates[best].name]
-
-
-def size(elements, passives, coils, corner):
-    sizes = {"m2": size_m2()}
-    elements = resized(elements, "xm2", sizes["m2"])
-    sizes["m3"] = size_m3(elements, corner)
-    elements = resized(elements, "xm3", sizes["m3"])
-    staged, _ = design_at(elements, passives, coils, corner, "staged")
-    sizes["m1"], m1 = size_m1(staged, corner)
-    sized = replace(staged, elements=resized(staged.elements, "xm1", sizes["m1"]),
-                    devices={**staged.devices, "xm1": m1})
+    yd = drain_admittance(staged, w)
+    peaks = [rezin_peak(devices[f"m1_{fingers}"], yd, w) for fingers in M1_FINGERS]
+    sizes["m1"] = M1_FINGERS[int(np.argmin([abs(peak - TARGET_REZIN) for peak in peaks]))]
+    m1 = replace(elements["xm1"], params=resized(elements["xm1"].params, sizes["m1"]))
+    sized = replace(staged, elements={**elements, "xm1": m1},
+                    devices={**staged.devices, "xm1": devices[f"m1_{sizes['m1']}"]})
     return sized, sizes
+
+
+def characterised_design(corner):
+    # the netlist's devices at the macro's operating point, and the scans
+    elements = read_cell(corner.netlists, RF_CELL)
+    missing = [name for name in RF_ELEMENTS if name not in elements]
+    if missing:
+        raise SimulationError(f"{RF_CELL} has no {', '.join(missing)}")
+    resistors = read_gate_resistors(corner.netlists)
+    coils = read_coils(TOP_NETLIST)
+    passives = characterise_passives({**elements, **resistors}, corner)
+    probes = operating_point(elements, corner)
+    devices = scan(elements, passives, coils, probes, corner)
+    design = Design(elements, resistors, passives, {name: devices[name] for name in probes},
+                    coils)
+    return design, devices, probes
 
 
 # ngspice check of Re[Zin]
 
-def device_path(element):
-    return f"@m.xrf.{element.name}.m{element.model}"
-
-
-def check_deck(corner, netlist, coils, voltages):
-    # the script's own gate voltages stand in for the bias block, through the same 20 kohm
-    lines = [
-        "* rezin check of the rf block",
-        f".include {corner.header}",
-        f".include {netlist}",
-        "xrf vdd 0 0 rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf",
-        f"vsupply vdd 0 dc {corner.vdd:.6g}",
-        f"rrfin rfin 0 {RFIN_OPEN:g}",
-        f"r2 g1 bias {R2:g}",
-        f"vbias bias 0 dc {voltages['g1']:.6g}",
-        f"rb2 vs4 g2 {RB2:g}",
-        f"l2 tank l2m {coils['l2']:g}",
-        f"rl2 l2m vdd {coils['rl2']:g}",
-        f"vbp vbp 0 dc {voltages['vbp']:.6g}",
-        f"vbn vbn 0 dc {voltages['vbn']:.6g}",
-        f"cpad rfout 0 {PAD:g}",
-        f"rload rfout 0 {Z0:g}",
-        "iprobe 0 g1 dc 0 ac 1",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def rezin_check(design, corner, netlist, attempts=3, tolerance=0.005):
-    voltages = dict(design.vbias)
-    targets = {"xm1": design.devices["xm1"].current, "xm2": M2_CURRENT, "xm3": M2_CURRENT,
-               "xm4": BUFFER_CURRENT, "xm5": BUFFER_CURRENT}
-    # m2 and m4 follow m3 and m5 through the loop
-    knobs = {"xm1": ("g1", 1), "xm3": ("vbp", -1), "xm5": ("vbn", 1)}
-    paths = {name: f"{device_path(design.elements[name])}[id]" for name in targets}
-    body = ["op", *(f"print {path}" for path in paths.values()),
-            f"ac lin 1 {F0:g} {F0:g}", "let rezin = real(v(g1))", "print rezin"]
-    for attempt in range(attempts):
-        deck = check_deck(corner, netlist, design.coils, voltages) + control(*body)
-        values = printed_values(run_ngspice(deck, f"check{attempt}", corner.folder),
-                                [*paths.values(), "rezin"], f"check{attempt}")
-        errors = {name: abs(values[paths[name]]) / target - 1 for name, target in targets.items()}
-        log("check currents: " + ", ".join(f"{name} {100 * error:+.2f}%"
-                                          for name, error in errors.items()))
-        if max(abs(error) for error in errors.values()) < tolerance:
-            return values["rezin"]
-        for name, (node, sign) in knobs.items():
-            voltages[node] -= sign * errors[name] * targets[name] / design.devices[name].gm
-    raise SimulationError(f"the check's bias currents are off target after {attempts} runs")
+def rezin_check(design, probes, corner, tolerance=0.005):
+    # the real bias and reference blocks, rfin open as in the model
+    paths = {name: f"{device_path(design.elements[name])}[id]" for name in BIASED}
+    body = [f"ac lin 1 {F0:g} {F0:g}", "let rezin = real(v(xdut.g1))", "print rezin",
+            *(f"print {path}" for path in paths.values())]
+    rfin = [f"rrfin rfin 0 {RFIN_OPEN:g}", "iprobe 0 xdut.g1 dc 0 ac 1"]
+    deck = macro_deck(corner, "re[zin] at the gate of m1", rfin) + control(*body)
+    values = printed_values(run_ngspice(deck, "check", corner.folder),
+                            ["rezin", *paths.values()], "check")
+    errors = {name: abs(values[path]) / probes[name].current - 1 for name, path in paths.items()}
+    log("check currents against the operating point: "
+        + ", ".join(f"{name} {100 * error:+.3f}%" for name, error in errors.items()))
+    if max(abs(error) for error in errors.values()) > tolerance:
+        raise SimulationError("the check's operating point is not the one characterised")
+    return values["rezin"]
 
 
 # command line
@@ -820,13 +808,15 @@ def header_vdd(header):
 
 def parse(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m bowvane.sizing",
-                                     description="Size M1, M2 and M3 from the kit's devices at a "
-                                                 "corner; rezin also checks Re[Zin] in ngspice.")
+                                     description="Size M1, M2 and M3 at the macro's operating "
+                                                 "point at a corner; rezin also checks Re[Zin] "
+                                                 "in ngspice.")
     parser.add_argument("mode", nargs="?", choices=["size", "rezin"], default="size")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models, temperature and vdd of the corner (SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="cell subcircuits (SIGNOFF_NETLIST, else circuits/bowvane_rf.spice)")
+                        help="the leaf subcircuits (SIGNOFF_NETLIST, else their files in "
+                             "circuits/)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (SIGNOFF_DIR, else a new temporary folder)")
     return parser.parse_args(arguments)
@@ -838,40 +828,25 @@ def run(options):
     header = Path(options.header).resolve()
     if not header.is_file():
         raise SimulationError(f"{header}: missing corner header")
-    netlist = Path(options.netlist or RF_NETLIST).resolve()
+    if options.netlist:
+        netlists = [Path(options.netlist).resolve()]
+    else:
+        netlists = [CIRCUITS / f"{cell}.spice" for cell in LEAF_CELLS]
     folder = Path(options.folder or tempfile.mkdtemp(prefix="sizing")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else header_vdd(header)
-    corner = Corner(header, folder, vdd)
+    corner = Corner(header, folder, vdd, netlists)
     log(f"sizing at {header.name}, vdd {vdd} V, in {folder}")
 
-    elements = read_cell(netlist, RF_CELL)
-    missing = [name for name in RF_ELEMENTS if name not in elements]
-    if missing:
-        raise SimulationError(f"{netlist}: {RF_CELL} has no {', '.join(missing)}")
-    coils = read_coils(TOP_NETLIST)
-    passives = characterise_passives(elements, header, folder)
-    sized, sizes = size(elements, passives, coils, corner)
-    figures = evaluate(sized)
-    results = {
-        "qf": figures.qf,
-        "ceff_ff": figures.ceff * 1e15,
-        "rezin_ohm": figures.rezin,
-        "rezin_simple_ohm": figures.rezin_simple,
-        "rezin_peak_ohm": figures.rezin_peak,
-        "drain_loss_ratio": figures.drain_loss_ratio,
-        "re_rfin_min_ohm": figures.re_rfin_min,
-        "mu_min_model": figures.mu_min,
-        "s21_model_db": figures.s21_db,
-        "m1_fingers": sizes["m1"],
-        "m2_width_um": sizes["m2"] * FINGER_WIDTH,
-        "m3_width_um": sizes["m3"] * FINGER_WIDTH,
-        "m3_vsd_v": vdd - sized.vbias["d2"],
-    }
+    design, devices, probes = characterised_design(corner)
+    vsd3 = -probes["xm3"].vds
+    sized, sizes = size(design, devices, vsd3)
+    results = {**evaluate(sized), "m1_fingers": sizes["m1"],
+               "m2_width_um": sizes["m2"] * FINGER_WIDTH,
+               "m3_width_um": sizes["m3"] * FINGER_WIDTH, "m3_vsd_v": vsd3}
     if options.mode == "rezin":
-        design, _ = design_at(elements, passives, coils, corner, "netlist_devices")
         model = model_rezin(design)
-        measured = rezin_check(design, corner, netlist)
+        measured = rezin_check(design, probes, corner)
         if not measured > 0:
             raise SimulationError(f"ngspice gives Re[Zin] = {measured} ohm at G1")
         results.update(rezin_ngspice_ohm=measured, rezin_model_ohm=model,

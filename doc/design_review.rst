@@ -76,7 +76,9 @@ covers it.
        PD high solves that node from leakage alone and passes.
      - medium
      - A small switch in bowvane_rf pulls M2's drain to VSS while PD is high. The pd bench raises
-       PD after normal operation.
+       PD after normal operation. A pd run at ff with the switch's gate tied off still gave 0.27 uA,
+       because this bias block lifts VBP before G2 falls, so the switch holds the node whatever the
+       order of the edges.
      - ipd row at every corner
    * - 10
      - A capacitance-only extraction hides M1's gate poly and source wiring resistance, about

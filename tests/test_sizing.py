@@ -155,3 +155,149 @@ def test_garbled_output_raises(tmp_path):
     garbled.write_text("2.44e9 0.1 oops\n")
     with pytest.raises(SimulationError):
         sizing.read_columns(garbled, 3, "devices")
+
+
+def kit_header(path, process, res_cap, temperature, vdd):
+    # a corner of the kit's continuous models
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    files = [f"parameters_fet_{process}", f"parameters_res_{res_cap}", f"parameters_cap_{res_cap}",
+             "models_global", "models_fet", "models_resistors", "models_capacitors"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {kit / 'continuous' / name}.spice" for name in files]
+    lines += [".option reltol=1e-4 method=gear", f".temp {temperature}", f".param vdd={vdd}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_sizing(tmp_path, mode, *corner):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header = kit_header(tmp_path / "header.spice", *corner)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "runs"), SIGNOFF_HEADER=str(header))
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_VDD", "SPICE_USERINIT_DIR"):
+        environment.pop(name, None)
+    result = subprocess.run([sys.executable, "-m", "bowvane.sizing", mode], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals and name.isidentifier(), line
+        figures[name] = float(value)
+    assert "sizing_cpu_s" in figures
+    return figures
+
+
+def test_rezin_at_the_real_operating_point(tmp_path):
+    figures = run_sizing(tmp_path, "rezin", "tt", "nom", 27, 1.8)
+    assert figures["rezin_error_pct"] < 20
+    assert figures["rezin_ngspice_ohm"] > 0
+    # d2 near 1.19 V from the bias block's offset current
+    assert 0.5 < figures["m3_vsd_v"] < 0.7
+    assert figures["m2_width_um"] == 160
+
+
+def test_sizing_at_the_cold_slow_corner(tmp_path):
+    figures = run_sizing(tmp_path, "size", "ss", "high", -40, 1.62)
+    # d2 near 1.37 V
+    assert 0.15 < figures["m3_vsd_v"] < 0.35
+    assert figures["m3_width_um"] >= 40
+
+
+def test_plate_order_of_a_mim_does_not_matter():
+    m1 = Device.hybrid_pi(gm=40e-3, cgs=0.3e-12, cgd=70e-15, gds=1.5e-3, cdb=80e-15)
+    passives = {"xc1": sizing.Passive(capacitance=3.2e-12),
+                "xcc": sizing.Passive(capacitance=0.8e-12)}
+    impedances = []
+    for c1, cc in ((("g1", "rfin"), ("g2", "d1")), (("rfin", "g1"), ("d1", "g2"))):
+        elements = {
+            "xc1": sizing.Element("xc1", list(c1), model=sizing.MIM),
+            "xm1": sizing.Element("xm1", ["d1", "g1", "vss", "vss"], model=sizing.NFET),
+            "r1": sizing.Element("r1", ["d1", "vdd"], value=200.0),
+            "xcc": sizing.Element("xcc", list(cc), model=sizing.MIM),
+            "r3": sizing.Element("r3", ["g2", "vss"], value=1e3),
+            "r4": sizing.Element("r4", ["rfin", "vss"], value=50.0),
+        }
+        design = sizing.Design(elements, {}, passives, {"xm1": m1}, {})
+        impedances.append(sizing.rf_block(design).impedance("g1", W0))
+    assert impedances[0] == pytest.approx(impedances[1], rel=1e-12)
+
+
+def test_capacitors_of_the_rf_block_by_their_nodes():
+    elements = sizing.read_cell(ROOT / "circuits" / "bowvane_rf.spice", sizing.RF_CELL)
+    nodes = {name: set(elements[name].nodes) for name in ("xc1", "xcc", "xco")}
+    assert nodes == {"xc1": {"g1", "rfin"}, "xcc": {"g2", "d1"}, "xco": {"vs4", "rfout"}}
+    bottoms = {name: elements[name].nodes[0] for name in ("cb_c1", "cb_cc", "cb_co")}
+    assert bottoms == {"cb_c1": "rfin", "cb_cc": "d1", "cb_co": "rfout"}
+
+
+def test_gate_resistors_join_the_rf_nodes():
+    resistors = sizing.read_gate_resistors([ROOT / "circuits" / "bowvane_bias.spice"])
+    assert len(resistors) == 6
+
+    def ends(prefix):
+        chain = [element.nodes[:2] for name, element in resistors.items()
+                 if name.startswith(f"xbias.{prefix}")]
+        counts = {}
+        for node in (node for pair in chain for node in pair):
+            counts[node] = counts.get(node, 0) + 1
+        return {node for node, count in counts.items() if count == 1}
+
+    assert ends("xr2") == {"bias", "g1"}
+    assert ends("xrb2") == {"vs4", "g2"}
+    assert all(element.nodes[2] == "vss" for element in resistors.values())
+
+
+def test_rf_nodes_in_the_macro_deck(tmp_path):
+    netlists = [ROOT / "circuits" / f"{cell}.spice" for cell in sizing.LEAF_CELLS]
+    corner = sizing.Corner(tmp_path / "header.spice", tmp_path, 1.8, netlists)
+    node = sizing.deck_nodes(corner)
+    assert node("d1") == "xdut.xrf.d1"
+    assert node("g1") == "xdut.g1"
+    assert node("rfin") == "xdut.rfinc"
+    assert node("vdd") == "vdd"
+    assert node("vss") == "0"
+    deck = sizing.macro_deck(corner, "title", ["rrfin rfin 0 1e6"])
+    assert "xdut vdd 0 pd rfin rfout bowvane" in deck.splitlines()
+
+
+def test_transient_fallback_is_noticed():
+    assert sizing.transient_fallback("Warning: ...\nTransient op started\n")
+    assert not sizing.transient_fallback("Doing analysis at TEMP = 27\nNo. of Data Rows : 1\n")
+
+
+def test_gate_loss_scales_below_the_band():
+    conductance = np.array([[1e-3, 40e-3, -41e-3], [20e-6, 30e-6, 40e-6], [-1e-3, -40e-3, 41e-3]])
+    device = Device(conductance, np.zeros((3, 3)))
+    assert device.admittance(W0).real == pytest.approx(conductance, rel=1e-12)
+    low = device.admittance(W0 / 10).real
+    assert low[1] == pytest.approx(conductance[1] / 100, rel=1e-12)
+    assert low[0] == pytest.approx(conductance[0], rel=1e-12)
+
+
+def test_m1_candidates_keep_the_gate_node():
+    elements = {"rs1": sizing.Element("rs1", ["s1", "vss"], value=0.5)}
+    passives = {"xr1a": sizing.Passive(resistance=440.0), "xr1b": sizing.Passive(resistance=440.0)}
+    coils = {"rl2": 6.13}
+    m1 = sizing.Probe("xm1", sizing.NFET, sizing.mos_params(60, 0.15), vds=1.12, vbs=-1.5e-3,
+                      vgs=0.745, current=3e-3)
+    candidates = {probe.name: probe for probe in sizing.m1_candidates(elements, passives,
+                                                                      coils, m1)}
+    same = candidates["m1_60"]
+    assert (same.vds, same.vgs, same.vbs) == pytest.approx((m1.vds, m1.vgs, m1.vbs), abs=1e-12)
+    wider = candidates["m1_120"]
+    assert wider.vds == pytest.approx(1.12 - 3e-3 * (220.0 + 6.13 + 0.5), rel=1e-9)
+    assert wider.vgs == pytest.approx(0.745 - 3e-3 * 0.5, rel=1e-9)
+    assert wider.vbs == pytest.approx(-1.5e-3 - 3e-3 * 0.5, rel=1e-9)
+    assert wider.params["nf"] == 120
+
+
+def test_m3_is_the_smallest_that_saturates():
+    devices = {f"m3_{fingers}": Device(np.zeros((3, 3)), np.zeros((3, 3)),
+                                       vdsat=0.04 * 40 / fingers)
+               for fingers in sizing.M3_FINGERS}
+    assert sizing.size_m3(devices, 0.25) == 8
+    assert sizing.size_m3(devices, 0.1) == 16
+    with pytest.raises(SimulationError, match="saturates"):
+        sizing.size_m3(devices, 0.01)
