@@ -29,9 +29,9 @@ xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=1 nf=29
 * equal to xmpb, sets m5 to 2.0 mA at tt
 xmp5 VBN pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
-* 11/16 of xmpb, offset current of 15 uA at tt
-xmpx G2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 nf=11
-+ ad=1.74 as=1.74 pd=15.48 ps=15.48
+* 12/16 of xmpb, 16.4 uA at tt, d2 near 1.34 V at ss and vs4 above 0.3 V at ff
+xmpx G2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=12
++ ad=1.74 as=2.03 pd=15.48 ps=18.06
 
 * replicas
 * one finger of m1, ratio trimmed for its lower vds
@@ -52,7 +52,7 @@ xr2b r21 r22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * third unit
 xr2c r22 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * rb2, three units of rb
-* 20.8 kohm in all, offset ix rb2 of 0.31 V at tt
+* 20.8 kohm in all, offset ix rb2 of 0.34 V at tt
 xrb2a VS4 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * second unit
 xrb2b rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=6

@@ -11,11 +11,19 @@ densities that the gain needs.
 The bias block now injects a small current ix, a PMOS mirror output proportional to the reference
 current, into G2, so that G2 sits ix RB2 above the follower's source and the drain settles at
 VGS2 + VGS4 - ix RB2. Because the reference current goes as 1/RB and RB2 is made of the same
-res_high_po units, ix RB2 is a ratio of resistors times the reference's own voltage. With ix = 15 uA
-and RB2 = 20.8 kohm the drain sits at 1.19 V at tt, 1.37 V at ss, 1.18 V at ss_hot and 1.02 V at ff
-(sp bench, schematic, whole signoff run), and the follower's source stays above 0.34 V.
+res_high_po units, ix RB2 is a ratio of resistors times the reference's own voltage. With
+ix = 16.4 uA and RB2 = 20.8 kohm the drain sits at 1.16 V at tt, 1.34 V at ss, 1.14 V at ss_hot and
+0.99 V at ff, and the follower's source stays above 0.31 V (sp bench, schematic, signoff sim at each
+corner). ix is a compromise between the two ends: at ss S21 falls once the drain passes about
+1.39 V, where M3 leaves saturation, and at ff the sink M5 needs its VDS.
 
-Over 20 mismatch samples at ss the drain still spreads from 1.24 to 1.44 V and S21 from 15.6 to
-25.3 dB, because an offset in the reference's small 1:4 pair moves the reference current, and with
-it ix RB2. The row holds with 5.5 dB of margin. A larger reference pair, or an offset that follows
-VGS rather than the reference current, would narrow it.
+Mismatch first spread the drain far wider. With the reference's 1:4 pair as single small devices
+(w = 1 and 4 um, l = 0.15 um, about 20 mV of Vth sigma against 75 mV across RB) the reference
+current moved by up to 30%, and ix RB2 with it. Over 20 fixed-seed samples at ss the drain spread
+from 1.22 to 1.44 V and S21 from 15.6 to 25.6 dB, and over 140 samples (seven seeds of 20) three fell
+below 10 dB, one to 1.7 dB. Runs with only one group of devices mismatched showed the pair alone
+giving 58 of the 60 mV of drain sigma. The pair is now four matched copies of the same units, each
+with its own cascode, so the process corners shift it exactly as before and gm1 times RB still
+tracks within -3.4% and +4.1% of tt. Over the same 20 samples at ss the drain now spreads from 1.28
+to 1.38 V and S21 from 18.7 to 24.1 dB (sp bench, schematic). The copies cost 67 uA, which takes the
+reference, mirrors and one-shot to 0.22 mA at tt.
