@@ -28,7 +28,7 @@ covers it.
        follower and its sink need at ss, 1.62 V, -40 C, and S21 collapses.
      - high
      - RB2 takes M2's gate bias from the follower's source, so the DC loop sets the drain at
-       VGS2 + VGS4. A small offset current into G2 lowers it by ix RB2 (see doc/headroom_d2.rst).
+       VGS2 + VGS4. A small offset current into G2 lowers it by ix RB2 (see Gain-stage headroom).
      - s21, function and s21_mismatch rows at ss and ss_hot; vd2 and vds5 printed by the sp bench
    * - 3
      - The lossless formula for Re[Zin] ignores the real part of the drain load (gds1, the loss of
