@@ -2,7 +2,8 @@ Transient gain against S21
 ==========================
 
 The function bench first gave 19.0 dB at tt where the sp bench gave 22.1 dB. Two causes were found
-by running the same bench at lower tone levels (function bench, tt, schematic).
+by running the same bench at lower tone levels (function bench through signoff sim, tt, schematic,
+before the offset current and the reference pair took their present sizes).
 
 .. list-table::
    :header-rows: 1

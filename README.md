@@ -23,34 +23,35 @@ Q = 10 at 2.44 GHz and their series loss.
 
 ## Results
 
-All figures come from one `signoff run signoff/bowvane.toml` on the schematic (every block on
-transistors, no layout yet), at the worst of the four corners unless a corner is named. The corners
-are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high)
-and ff (1.98 V, 85 C, res and cap low).
+All figures come from the `signoff run signoff/bowvane.toml` inside `.ci/run` on a clean clone of
+commit a40237d, on the schematic (every block on transistors, no layout yet), at the worst of the four
+corners unless a corner is named. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap
+high), ss_hot (1.62 V, 85 C, res and cap high) and ff (1.98 V, 85 C, res and cap low).
 
 | Figure | Limit | Result | Corner |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 20.8 dB | ss |
-| S21 over 20 mismatch samples | at least 10 dB | 15.6 dB | ss, sample 10 |
-| S21 over 20 mismatch samples | at least 10 dB | 18.0 dB | ss_hot, sample 10 |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -10.9 dB | ff |
+| S21 at 2.44 GHz | at least 10 dB | 20.99 dB | ss |
+| S21 over 20 mismatch samples | at least 10 dB | 18.71 dB | ss, sample 2 |
+| S21 over 20 mismatch samples | at least 10 dB | 19.88 dB | ss_hot, sample 2 |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -10.94 dB | ff |
 | NF at 2.44 GHz | at most 5 dB | 3.21 dB | ss_hot |
 | NF minus NFmin (stretch) | at most 0.3 dB | 0.24 dB | tt |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.0069 | ff |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.0071 | ff |
 | wake-up, worst of three PD sequences | at most 1 us | 0.34 us | ss_hot |
-| wake-up over 10 mismatch samples | at most 1 us | 0.34 us | ss, sample 2 |
+| wake-up over 10 mismatch samples | at most 1 us | 0.34 us | ss, sample 1 |
 | power-down current | at most 5 uA | 0.29 uA | ff |
-| supply current | at most 13 mA | 6.44 mA | tt |
-| transient gain of a -30 dBm tone | at least 10 dB | 19.5 dB | tt |
-| transient gain of a -30 dBm tone | at least 10 dB | 18.0 dB | ss |
+| supply current | at most 13 mA | 6.50 mA | tt |
+| transient gain of a -30 dBm tone | at least 10 dB | 19.57 dB | tt |
+| transient gain of a -30 dBm tone | at least 10 dB | 18.30 dB | ss |
 | start-up after a slow supply ramp | 0.98 to 1.02 | 1.000 | every corner |
-| sizing script's Re[Zin] against ngspice | at most 20% | 0.0001% | tt |
+| sizing script's Re[Zin] against ngspice | at most 20% | 0.38% | tt |
 | model S21 against transistors | at most 0.5 dB | not built | |
 | model IIP3 (stretch) | at least -10 dBm | not built | |
 
-The transient gain at -30 dBm is 2.5 dB below S21 at tt (19.5 against 22.1 dB), because the
-output swing of the 2 mA follower into 50 ohm is about 100 mV and the tone's output nears it. The
-open items are listed in signoff/pending, which CI prints.
+S21 at tt is 22.03 dB. The transient gain at -30 dBm is 2.5 dB below it, because the output swing
+of the 2 mA follower into 50 ohm is about 100 mV and the tone's output nears it. At -50 dBm the two
+benches agree within 0.22 dB (see Transient gain against S21 in doc/). The whole CI run took 32 s on
+8 cores. The open items are listed in signoff/pending, which CI prints.
 
 ## Set-up and use
 
