@@ -17,7 +17,7 @@ xdut vdd 0 pd rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 
-* gear's damping takes about 0.5 dB off a tone at these time steps, trapezoidal keeps it
+* gear's damping takes about 0.3 dB off a tone at these time steps, trapezoidal keeps it
 .option method=trap
 
 .control

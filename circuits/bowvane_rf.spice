@@ -36,7 +36,7 @@ xm2off d2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * 8 uA/um, wide for gm near 25 mS with body effect
 xm4 VDD d2 VS4 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 + ad=34.8 as=36.25 pd=253.92 ps=264.5
-* l = 0.3 for output resistance, vds5 stays above 0.3 V at ff
+* l = 0.3 for output resistance, vds5 near 0.32 V at ff
 xm5 VS4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 * dc block to the port, bottom plate on the port side
