@@ -1,6 +1,5 @@
 bowvane function: wake from pd, then a -30 dBm tone at 2.44 GHz through 50 ohm into 50 ohm
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

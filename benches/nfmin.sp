@@ -1,6 +1,5 @@
 bowvane minimum noise figure from a source-impedance sweep at 2.44 GHz
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * zs = rs + j xs at 2.44 GHz: a lossless 10 nH and a series capacitor set xs
 .param rs=50 xs=0 lx=10n

@@ -1,6 +1,5 @@
 bowvane noise figure at 2.44 GHz, 50 ohm source at 290 K
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 

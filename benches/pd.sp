@@ -1,6 +1,5 @@
 bowvane power-down current, pd raised after normal operation
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -1,6 +1,5 @@
 bowvane s-parameters, 0.1 to 20 GHz, then the operating point
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 
@@ -24,7 +23,17 @@ wrs2p sp.s2p
 op
 let vd2 = v(xdut.xrf.d2)
 let vds5 = v(xdut.vs4)
+let vrb_mv = 1e3*(v(xdut.xref.nrb) - v(xdut.xref.nrbs))
+let vds_unit = v(xdut.xref.xa)
+let vds_k = v(xdut.xref.xb) - v(xdut.xref.nrb)
+let vpg = v(xdut.xref.pg)
+let idd_ma = -1e3*i(vdd)
 echo "vd2 = $&vd2" > op.txt
 echo "vds5 = $&vds5" >> op.txt
+echo "vrb_mv = $&vrb_mv" >> op.txt
+echo "vds_unit = $&vds_unit" >> op.txt
+echo "vds_k = $&vds_k" >> op.txt
+echo "vpg = $&vpg" >> op.txt
+echo "idd_ma = $&idd_ma" >> op.txt
 .endc
 .end

@@ -1,6 +1,5 @@
 bowvane start-up: slow supply ramp with pd low, then a pd wake-up
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramps from zero over 20 us
 vdd vdd 0 pwl(0 0 20u {vdd})

@@ -1,6 +1,5 @@
 bowvane wake-up, worst of a clean wake and wakes after two pd-high pulses
 .include circuits/bowvane.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tfall=100n tpulse=10u wpulse=20n
 

@@ -10,6 +10,10 @@ from bowvane import measure
 from bowvane.measure import MeasureError, require
 
 
+# gain-stage headroom, then the reference's tracking
+OPERATING_POINT = ("vd2", "vds5", "vrb_mv", "vds_unit", "vds_k", "vpg", "idd_ma")
+
+
 @contextlib.contextmanager
 def located(path):
     try:
@@ -21,7 +25,7 @@ def located(path):
 def post_sp(folder, options):
     network = measure.read_network(folder / "sp.s2p")
     operating = measure.read_values(folder / "op.txt")
-    for name in ("vd2", "vds5"):
+    for name in OPERATING_POINT:
         require(name in operating, f"{folder / 'op.txt'}: no '{name}'")
     with located(folder / "sp.s2p"):
         figures = [
@@ -30,7 +34,7 @@ def post_sp(folder, options):
             ("s22_max_db", measure.s22_max_db(network)),
             ("mu_min", measure.mu_min(network)),
         ]
-    return figures + [("vd2", operating["vd2"]), ("vds5", operating["vds5"])]
+    return figures + [(name, operating[name]) for name in OPERATING_POINT]
 
 
 def post_noise(folder, options):
@@ -93,9 +97,7 @@ def post_function(folder, options):
 POSTS = {"sp": post_sp, "noise": post_noise, "nfmin": post_nfmin, "wake": post_wake, "function": post_function}
 
 
-def parse(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m bowvane.post",
-                                     description="reads a bench's output in $SIGNOFF_DIR and prints 'name = number'")
+def add_kinds(parser):
     kinds = parser.add_subparsers(dest="kind", required=True)
     for kind in POSTS:
         sub = kinds.add_parser(kind)
@@ -104,6 +106,12 @@ def parse(arguments):
         if kind == "function":
             sub.add_argument("--t0", type=float, required=True, help="window start, s")
             sub.add_argument("--t1", type=float, required=True, help="window end, s")
+
+
+def parse(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m bowvane.post",
+                                     description="reads a bench's output in $SIGNOFF_DIR and prints 'name = number'")
+    add_kinds(parser)
     return parser.parse_args(arguments)
 
 

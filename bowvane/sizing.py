@@ -17,8 +17,8 @@ TOP_CELL = "bowvane"
 RF_CELL = "bowvane_rf"
 BIAS_CELL = "bowvane_bias"
 LEAF_CELLS = ("bowvane_ref", BIAS_CELL, RF_CELL)
-RF_ELEMENTS = ("xc1", "rg1", "xm1", "rs1", "xr1a", "xr1b", "xcc", "xm2", "xm3", "xm2off", "xm4",
-               "xm5", "xco")
+RF_ELEMENTS = ("xc1a", "xc1b", "xc1c", "xc1d", "xm1", "xr1a", "xr1b", "xcc", "xm2", "xm3",
+               "xm2off", "xm4", "xm5", "xcoa", "xcob", "xcoc", "xcod")
 BIASED = ("xm1", "xm2", "xm3", "xm4", "xm5")
 # r2 and rb2 of the bias block
 GATE_RESISTORS = ("xr2a", "xr2b", "xr2c", "xrb2a", "xrb2b", "xrb2c")
@@ -708,14 +708,13 @@ def size_m2():
 
 def m1_candidates(elements, passives, coils, m1):
     # same gate node, current in proportion to the width
-    rs1 = elements["rs1"].value
-    series = r1_value(passives) + coils["rl2"] + rs1
+    series = r1_value(passives) + coils["rl2"]
     candidates = []
     for fingers in M1_FINGERS:
         params = resized(m1.params, fingers)
         shift = m1.current * (1 - params["w"] / m1.params["w"])
         candidates.append(Probe(f"m1_{fingers}", m1.model, params, vds=m1.vds + shift * series,
-                                vbs=m1.vbs + shift * rs1, vgs=m1.vgs + shift * rs1))
+                                vbs=m1.vbs, vgs=m1.vgs))
     return candidates
 
 

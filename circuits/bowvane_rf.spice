@@ -3,15 +3,16 @@
 .subckt bowvane_rf VDD VSS PD RFIN G1 TANK G2 VS4 VBP VBN RFOUT
 
 * dc block into m1, top plate first, bottom plate on the pad side
-* 3.2 pF, ten times ct so that it adds little series reactance
-xc1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF in four 20 um units, ten times ct so that it adds little series reactance
+xc1a G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc1b G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc1c G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc1d G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* input device, gate reached through the finger poly
+* input device
 * ct near 0.4 pF sets re[zin] near 40 ohm at the admittance peak; 10 uA/um
-rg1 G1 g1i 3
-xm1 d1 g1i s1 VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+xm1 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98
-rs1 s1 VSS 0.5
 
 * tank damping, two halves to keep poly current density under 0.4 mA/um
 * 220 ohm keeps mu above 1 below f0 and drops vds1 under 1.2 V at ff
@@ -39,18 +40,10 @@ xm4 VDD d2 VS4 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 * l = 0.3 for output resistance, vds5 near 0.32 V at ff
 xm5 VS4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
-* dc block to the port, bottom plate on the port side
-xco VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* estimated wire loads
-cw_g1 g1i VSS 20f
-cw_d1 d1 VSS 25f
-cw_g2 G2 VSS 15f
-cw_d2 d2 VSS 20f
-cw_vs4 VS4 VSS 30f
-* mim bottom plates, metal3 over field near 0.034 fF/um2
-cb_c1 RFIN VSS 54f
-cb_cc d1 VSS 14f
-cb_co RFOUT VSS 54f
+* dc block to the port in four 20 um units, bottom plate on the port side
+xcoa VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcob VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcoc VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcod VS4 RFOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends bowvane_rf

@@ -84,16 +84,21 @@ def test_asymmetric_two_port_and_its_flip():
     assert measure.mu_min(flipped) == pytest.approx(1.2053150, rel=1e-6)
 
 
+OPERATING_POINT = ("vd2 = 1.23\nvds5 = 6.5e-01\nvrb_mv = 77.4\nvds_unit = 0.31\nvds_k = 0.29\n"
+                   "vpg = 0.68\nidd_ma = 6.5\n")
+
+
 def test_sp_post(tmp_path):
     shutil.copy(CASES / "asymmetric.s2p", tmp_path / "sp.s2p")
-    (tmp_path / "op.txt").write_text("vd2 = 1.23\nvds5 = 6.5e-01\n")
+    (tmp_path / "op.txt").write_text(OPERATING_POINT)
     figures = figures_of(run_post("sp", tmp_path))
     assert figures["s21_db"] == pytest.approx(12.0, abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
     assert figures["s22_max_db"] == pytest.approx(-6.0, abs=1e-6)
     assert figures["mu_min"] == pytest.approx(1.1245918, rel=1e-6)
     assert (figures["vd2"], figures["vds5"]) == (1.23, 0.65)
-    (tmp_path / "op.txt").write_text("vd2 = 1.23\n")
+    assert (figures["vrb_mv"], figures["vds_unit"], figures["idd_ma"]) == (77.4, 0.31, 6.5)
+    (tmp_path / "op.txt").write_text(OPERATING_POINT.replace("vds5 = 6.5e-01\n", ""))
     result = run_post("sp", tmp_path)
     assert result.returncode != 0 and "vds5" in result.stderr
 
@@ -111,7 +116,7 @@ def test_garbled_touchstone_fails(tmp_path):
     with pytest.raises(MeasureError, match="not a readable Touchstone"):
         measure.read_network(CASES / "garbled.s2p")
     shutil.copy(CASES / "garbled.s2p", tmp_path / "sp.s2p")
-    (tmp_path / "op.txt").write_text("vd2 = 1.2\nvds5 = 0.6\n")
+    (tmp_path / "op.txt").write_text(OPERATING_POINT)
     result = run_post("sp", tmp_path)
     assert result.returncode != 0
     assert "not a readable Touchstone" in result.stderr and result.stdout == ""
