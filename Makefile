@@ -3,7 +3,7 @@ CONFIG = signoff/bowvane.toml
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all install check test signoff size sp nf wake idd pd startup function model datasheet clean
+.PHONY: all install check test signoff size sp nf wake idd pd startup function model datasheet layout clean
 
 all: install signoff
 
@@ -37,6 +37,11 @@ idd pd startup function:
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
+
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bowvane_rf.tcl < /dev/null
+	test -s build/layout/bowvane_rf.gds
 
 clean:
 	rm -rf build

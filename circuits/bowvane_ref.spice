@@ -10,64 +10,101 @@ xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * pmos mirror
 * four times the 16 um unit for the four pair copies; long against vsd mismatch
-xmpa ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16
+xmpa vc pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22
 * diode, equal to xmpa
 xmpb pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22
-* iref copy 1:4, about 11 uA at tt
-xmpo IREF pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+* iref copy near 1:4, 11.2 uA and m1 at 3.0 mA at tt
+xmpo IREF pg VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4
++ ad=2.204 as=3.306 pd=16.36 ps=24.54
 
-* nmos pair 1:4 in four unit copies with cascodes
+* nmos pair 1:4 in four copies with cascodes gated from vc
 * 1x unit, l and density of m1; four separate copies average the offset
-* and keep the 1 um corner shift that holds gm1 rb over corners
 xma1 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wide, holds the 1x units near 0.15 V vds against dibl
-xmca1 ng ng xa VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um against the 16 um of xmcb1 sets equal vds in the 1x and k units
+xmca1 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second 1x unit
 xma2 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the second 1x unit
-xmca2 ng ng xa VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmca2 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * third 1x unit
 xma3 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the third 1x unit
-xmca3 ng ng xa VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmca3 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fourth 1x unit
 xma4 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the fourth 1x unit
-xmca4 ng ng xa VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* k = 4 unit, fingers of the 1x unit, one per 1x copy
-xmb1 xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74
-* 4x xmca1 so the k units see about the vds of the 1x units
-xmcb1 pg ng xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
+xmca4 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* k unit as four separate 1x devices. the kit scales a corner's threshold
+* shift with the total width of an instance, not the finger width, so a
+* four-finger k unit drifts from the 1x units at sf and fs
+xmb1a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second device of the first k unit
+xmb1b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* third device of the first k unit
+xmb1c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fourth device of the first k unit
+xmb1d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low vgs, keeps its own vds above 0.15 V at the low pg of sf_cold
+xmcb1 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
-* second k unit
-xmb2 xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74
+* first device of the second k unit
+xmb2a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second device of the second k unit
+xmb2b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* third device of the second k unit
+xmb2c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fourth device of the second k unit
+xmb2d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the second k unit
-xmcb2 pg ng xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
+xmcb2 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
-* third k unit
-xmb3 xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74
+* first device of the third k unit
+xmb3a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second device of the third k unit
+xmb3b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* third device of the third k unit
+xmb3c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fourth device of the third k unit
+xmb3d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the third k unit
-xmcb3 pg ng xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
+xmcb3 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
-* fourth k unit
-xmb4 xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74
+* first device of the fourth k unit
+xmb4a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second device of the fourth k unit
+xmb4b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* third device of the fourth k unit
+xmb4c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fourth device of the fourth k unit
+xmb4d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the fourth k unit
-xmcb4 pg ng xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
+xmcb4 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 * rb, four units of r2 and rb2 in parallel for the fourfold current
 xrb1 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
@@ -80,6 +117,13 @@ xrb4 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * cuts rb in power-down, four times wider for under 2% of the quarter rb
 xmsw nrbs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16
 + ad=4.64 as=5.22 pd=36.64 ps=41.22
+
+* cascode gate bias
+* two units of rb in parallel, so the 1x current puts vc one pair overdrive
+* above ng and every pair unit about 0.1 V above vdsat
+xrc1 vc ng VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* second unit of rc
+xrc2 vc ng VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * power-down
 * small, holds the pmos gates at vdd

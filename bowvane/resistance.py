@@ -1,0 +1,219 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from bowvane import post
+from bowvane.measure import MeasureError, require
+
+ROOT = Path(__file__).resolve().parent.parent
+LAYOUT_SCRIPT = ROOT / "layout" / "bowvane_rf.tcl"
+RF_CELL = "bowvane_rf"
+NFET = "sky130_fd_pr__nfet_01v8"
+NGSPICE_TIMEOUT = 1800
+
+# licon.1 width plus licon.2 space, and the diffusion's end enclosure of a contact
+CONTACT_PITCH = 0.34
+CONTACT_WIDTH = 0.17
+CONTACT_ENCLOSURE = 0.06
+
+# m1's nets in the core, and the two nodes that the inserted resistors open
+GATE, DRAIN, SOURCE = "G1", "d1", "VSS"
+INNER_GATE, INNER_SOURCE = "g1_poly", "s1"
+
+
+def read_geometry(path=LAYOUT_SCRIPT):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"set (\w+) ([-+0-9.]+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_kit_resistance(path):
+    # magic's extraction values: sheets in milliohm a square, contacts in milliohm a cut
+    sheets, contacts = {}, {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("resist", "contact") and re.fullmatch(r"[0-9.]+", words[2]):
+            table = sheets if words[0] == "resist" else contacts
+            for name in re.split(r"[,/()]", words[1]):
+                if name:
+                    table.setdefault(name, float(words[2]) / 1e3)
+    return sheets, contacts
+
+
+def kit_tech():
+    root = os.environ.get("PDK_ROOT")
+    require(root, "PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    require(path.is_file(), f"{path}: missing")
+    return path
+
+
+def input_device_resistance(geometry, sheets, contacts):
+    need = ("finger_width", "finger_count", "gate_length", "finger_pitch", "gate_contact_ends",
+            "gate_contacts_per_end",
+            "source_strap_width", "source_strap_length", "source_strap_count", "strap")
+    missing = [name for name in need if name not in geometry]
+    require(not missing, f"layout script sets no {', '.join(missing)}")
+    for table, names in ((sheets, ("allpolynonres", "allm1", "allm2")),
+                         (contacts, ("pc", "mcon", "ndc", "m2c"))):
+        absent = [name for name in names if name not in table]
+        require(not absent, f"kit technology gives no resistance for {', '.join(absent)}")
+    width, fingers, length = geometry["finger_width"], geometry["finger_count"], geometry["gate_length"]
+    ends = geometry["gate_contact_ends"]
+    span = fingers * geometry["finger_pitch"]
+    bus = sheets["allm1"] * sheets["allm2"] / (sheets["allm1"] + sheets["allm2"])
+
+    # gate: each finger's poly fed at both ends (w/12 l) or one (w/3 l), the poly contacts and
+    # their metal 1 contacts at each end, and buses of metal 1 under metal 2 fed from one side
+    poly = sheets["allpolynonres"] * width / length / (12 if ends == 2 else 3) / fingers
+    cuts = (contacts["pc"] + contacts["mcon"]) / geometry["gate_contacts_per_end"] / ends
+    buses = bus * span / geometry["strap"] / 3 / ends
+    gate = poly + cuts + buses
+
+    # source: contact columns of every source strip, then the metal 2 plate out to the ring
+    strips = fingers / 2 + 1
+    column = math.floor((width - 2 * CONTACT_ENCLOSURE - CONTACT_WIDTH) / CONTACT_PITCH) + 1
+    cuts = (contacts["ndc"] + contacts["mcon"] + contacts["m2c"]) / column / strips
+    sides = geometry["source_strap_count"]
+    plate = sheets["allm2"] * span / geometry["source_strap_width"] / (12 if sides == 2 else 3)
+    strap = sheets["allm2"] * geometry["source_strap_length"] / geometry["source_strap_width"] / sides
+    return gate, cuts + plate + strap
+
+
+def subckt_span(lines, cell):
+    start = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", cell]), None)
+    require(start is not None, f"the netlist has no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines))
+                if lines[index].lower().startswith(".ends")), None)
+    require(end is not None, f"subcircuit {cell} has no .ends")
+    return start, end
+
+
+def joined(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def split_input_device(line):
+    # x<name> d g s b model params, drain and source in either order
+    words = line.split()
+    if len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != NFET:
+        return None
+    drain, gate, source = words[1:4]
+    if gate != GATE or {drain, source} != {DRAIN, SOURCE}:
+        return None
+    return words
+
+
+def insert_resistors(text, gate_ohm, source_ohm):
+    # m1's fingers get their gate through one resistor and their source through another
+    lines = joined(text)
+    start, end = subckt_span(lines, RF_CELL)
+    fingers = 0
+    for index in range(start + 1, end):
+        words = split_input_device(lines[index])
+        if words is None:
+            continue
+        words[2] = INNER_GATE
+        words[1:4:2] = [INNER_SOURCE if node == SOURCE else node for node in words[1:4:2]]
+        lines[index] = " ".join(words)
+        fingers += 1
+    require(fingers > 0, f"{RF_CELL} has no {NFET} with gate {GATE} between {DRAIN} and {SOURCE}")
+    require(gate_ohm > 0 and source_ohm > 0, "calculated resistances must be positive")
+    added = [f"rgate_calc {GATE} {INNER_GATE} {gate_ohm:.6g}",
+             f"rsource_calc {INNER_SOURCE} {SOURCE} {source_ohm:.6g}"]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n", fingers
+
+
+def deck_body(deck):
+    # the deck as signoff would run it: its title first, its own includes from the project
+    lines = Path(deck).read_text().splitlines()
+    require(lines and lines[0].strip(), f"{deck}: no title line")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    return lines[0], body
+
+
+def run_deck(deck, folder, header, netlist):
+    title, body = deck_body(deck)
+    text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    path = folder / "run.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"ngspice did not run {deck}: {error}") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    require(result.returncode == 0 and not errors,
+            f"ngspice failed on {deck} (exit {result.returncode}): "
+            + ("; ".join(errors[:3]) or "see run.log"))
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    require(value, f"{name} is not set")
+    path = Path(value)
+    require(path.exists(), f"{name} {path} does not exist")
+    return path
+
+
+def parse(arguments):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bowvane.resistance",
+        description="runs a bench deck on $SIGNOFF_NETLIST with m1's calculated gate and source "
+                    "resistance inserted, then prints its figures")
+    parser.add_argument("deck", help="the bench's plain deck")
+    post.add_kinds(parser)
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    options = parse(arguments)
+    try:
+        folder = environment_path("SIGNOFF_DIR")
+        header = environment_path("SIGNOFF_HEADER")
+        netlist = environment_path("SIGNOFF_NETLIST")
+        gate_ohm, source_ohm = input_device_resistance(read_geometry(),
+                                                       *read_kit_resistance(kit_tech()))
+        edited, fingers = insert_resistors(netlist.read_text(), gate_ohm, source_ohm)
+        (folder / "cells_calc.spice").write_text(edited)
+        run_deck(ROOT / options.deck, folder, header, folder / "cells_calc.spice")
+        figures = post.run(options)
+    except MeasureError as error:
+        print(f"bowvane.resistance {options.kind}: error: {error}", file=sys.stderr)
+        return 1
+    print(f"{options.kind}: extraction plus calculated resistance of m1 "
+          f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)",
+          file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {value:.9g}")
+    print(f"rgate_calc_ohm = {gate_ohm:.6g}")
+    print(f"rsource_calc_ohm = {source_ohm:.6g}")
+    times = os.times()
+    print(f"bench_cpu_s = {times.user + times.system + times.children_user + times.children_system:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
