@@ -1,9 +1,12 @@
 CORNER ?= tt
 CONFIG = signoff/bowvane.toml
+CONFIGS = signoff/bowvane_rf.toml signoff/bowvane.toml
+CROSSINGS = crossings/bowvane_crossings.toml
+CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low,ff_rc_high
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all install check test signoff size sp nf wake idd pd startup function model datasheet layout clean
+.PHONY: all install check test signoff size sp nf wake idd pd startup function crossings model datasheet layout layout-png clean
 
 all: install signoff
 
@@ -15,24 +18,34 @@ check: install test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs, and any fail fails the target
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 size:
 	$(SIM) rezin --corner $(CORNER)
 
-sp:
+sp: layout
 	$(SIM) sp --corner $(CORNER)
 
-nf:
+nf: layout
 	$(SIM) noise --corner $(CORNER)
 	$(SIM) nfmin --corner $(CORNER)
 
 wake:
 	$(SIM) wake --corner $(CORNER)
 
-idd pd startup function:
+idd pd startup:
 	$(SIM) $@ --corner $(CORNER)
+
+function: layout
+	$(SIM) $@ --corner $(CORNER)
+
+# once before the corners close, outside ci
+crossings: layout
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) sp noise wake pd startup function --corner $(CROSSING_CORNERS) \
+		--samples 0 --out build/crossings/run 2>&1 | tee build/crossings/crossings.log
 
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
@@ -42,6 +55,10 @@ layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bowvane_rf.tcl < /dev/null
 	test -s build/layout/bowvane_rf.gds
+
+# the committed picture of the core
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/bowvane_rf.gds doc/bowvane_rf_layout.png
 
 clean:
 	rm -rf build

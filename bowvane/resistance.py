@@ -16,10 +16,13 @@ RF_CELL = "bowvane_rf"
 NFET = "sky130_fd_pr__nfet_01v8"
 NGSPICE_TIMEOUT = 1800
 
-# licon.1 width plus licon.2 space, and the diffusion's end enclosure of a contact
-CONTACT_PITCH = 0.34
-CONTACT_WIDTH = 0.17
-CONTACT_ENCLOSURE = 0.06
+# cut widths and pitches of licon, mcon and via1 from the kit's rules, the end enclosure of
+# a strip's contacts, and the gap that the layout keeps between source metal and the drain plate
+LICON = (0.17, 0.34)
+MCON = (0.17, 0.36)
+VIA1 = (0.15, 0.32)
+ENCLOSURE = 0.06
+DRAIN_GAP = 0.32
 
 # m1's nets in the core, and the two nodes that the inserted resistors open
 GATE, DRAIN, SOURCE = "G1", "d1", "VSS"
@@ -56,10 +59,14 @@ def kit_tech():
     return path
 
 
+def cuts_along(length, width, pitch):
+    return math.floor((length - width) / pitch + 1e-9) + 1
+
+
 def input_device_resistance(geometry, sheets, contacts):
     need = ("finger_width", "finger_count", "gate_length", "finger_pitch", "gate_contact_ends",
-            "gate_contacts_per_end",
-            "source_strap_width", "source_strap_length", "source_strap_count", "strap")
+            "gate_contacts_per_end", "source_strap_width", "source_strap_length",
+            "source_strap_count", "drain_plate_width", "strap")
     missing = [name for name in need if name not in geometry]
     require(not missing, f"layout script sets no {', '.join(missing)}")
     for table, names in ((sheets, ("allpolynonres", "allm1", "allm2")),
@@ -78,10 +85,15 @@ def input_device_resistance(geometry, sheets, contacts):
     buses = bus * span / geometry["strap"] / 3 / ends
     gate = poly + cuts + buses
 
-    # source: contact columns of every source strip, then the metal 2 plate out to the ring
+    # source: every source strip's diffusion contacts along the finger, its metal 1 contacts
+    # on both sides of the drain plate and its vias under the two edge plates, then the plates
+    # out to the ring
     strips = fingers / 2 + 1
-    column = math.floor((width - 2 * CONTACT_ENCLOSURE - CONTACT_WIDTH) / CONTACT_PITCH) + 1
-    cuts = (contacts["ndc"] + contacts["mcon"] + contacts["m2c"]) / column / strips
+    run = width / 2 - ENCLOSURE - geometry["drain_plate_width"] / 2 - DRAIN_GAP
+    cuts = (contacts["ndc"] / cuts_along(width - 2 * ENCLOSURE, *LICON)
+            + contacts["mcon"] / (2 * cuts_along(run, *MCON))
+            + contacts["m2c"] / (2 * cuts_along(geometry["source_strap_width"] / 2 - 0.1, *VIA1)))
+    cuts /= strips
     sides = geometry["source_strap_count"]
     plate = sheets["allm2"] * span / geometry["source_strap_width"] / (12 if sides == 2 else 3)
     strap = sheets["allm2"] * geometry["source_strap_length"] / geometry["source_strap_width"] / sides

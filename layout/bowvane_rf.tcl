@@ -4,10 +4,11 @@ set finger_count 60
 set gate_length 0.15
 set finger_pitch 0.48
 set gate_contact_ends 2
-set gate_contacts_per_end 30
-set source_strap_width 2.4
+set gate_contacts_per_end 112
+set source_strap_width 2.8
 set source_strap_length 1.0
 set source_strap_count 2
+set drain_plate_width 0.7
 
 set guard_y 1.8
 set strap 1.3
@@ -81,14 +82,15 @@ proc mim_quad {name x y} {
     return $gap
 }
 
-# transistor row with one dummy finger at each end of the fingers counted
-proc mos {inst type l w fingers cx cy {guard_x 1.0}} {
+# transistor row with one dummy finger at each end of the fingers counted; the
+# generator gives the strips no metal1 unless vias is set, since plates draws it
+proc mos {inst type l w fingers cx cy {guard_x 1.0} {vias 0}} {
     global guard_y
     if {$type eq "pfet"} {set polycont 0.32} else {set polycont 0.275}
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $inst w $w l $l nf $fingers \
         guard 1 set_x_to_guard $guard_x set_y_to_guard $guard_y \
-        viagb 100 viagt 100 viagl 80 viagr 80
+        viagb 100 viagt 100 viagl 80 viagr 80 viadrn $vias viasrc $vias
     place $inst $cx $cy
 
     # the generator stretches the pitch of short fingers to 0.185 um of gate
@@ -114,9 +116,10 @@ proc finger {device k} {
     expr {[dict get $device left] + 0.145 + ($k + 0.5) * [dict get $device pitch]}
 }
 
-# gate bars, buses and straps, and the dummy gates tied to their outer strips
-proc gates {device feed} {
-    global strap
+# gate bars, buses and straps, and the dummy gates tied to their outer strips; with
+# rows 2, a fed end gets a second row of poly contacts along its bar, one mcon pitch
+# further out; returns the poly contacts at each fed end
+proc gates {device feed strap {rows 1}} {
     set n [expr {[dict get $device fingers] - 1}]
     set top [dict get $device top]
     set bottom [dict get $device bottom]
@@ -124,29 +127,68 @@ proc gates {device feed} {
     set edge [expr {[dict get $device w] / 2.0}]
     set first [finger $device 1]
     set last [finger $device [expr {$n - 1}]]
+    set reach [expr {0.165 + ($rows - 1) * 0.36}]
 
-    # short fingers have one pad each, at alternate ends; the poly bars
-    # bring every finger end within a quarter pitch of a contact
+    # short fingers have one pad each, at alternate ends; a poly bar at each
+    # fed end brings every finger end within a quarter pitch of a contact
     if {[dict get $device interleaved]} {
-        rect poly [expr {$first - 0.165}] [expr {$cy + $edge + 0.11}] [expr {$last + 0.075}] [expr {$top + 0.165}]
-        rect poly [expr {$first - 0.075}] [expr {$bottom - 0.165}] [expr {$last + 0.165}] [expr {$cy - $edge - 0.11}]
+        if {[lsearch $feed top] >= 0} {
+            rect poly [expr {$first - 0.165}] [expr {$cy + $edge + 0.11}] [expr {$last + 0.075}] [expr {$top + $reach}]
+        }
+        if {[lsearch $feed bottom] >= 0} {
+            rect poly [expr {$first - 0.075}] [expr {$bottom - $reach}] [expr {$last + 0.165}] [expr {$cy - $edge - 0.11}]
+        }
         set top_last [finger $device [expr {$n - 2}]]
         set bottom_first [finger $device 2]
+        set step 2
     } else {
         set top_last $last
         set bottom_first $first
+        set step 1
     }
 
-    # buses over the pads, widened outward under the straps
-    rect m1 [expr {$first - 0.145}] [expr {$top - 0.115}] [expr {$top_last + 0.145}] [expr {$top + 0.23 + $strap}]
-    rect m1 [expr {$bottom_first - 0.145}] [expr {$bottom - 0.23 - $strap}] [expr {$last + 0.145}] [expr {$bottom + 0.115}]
-    if {[lsearch $feed top] >= 0} {
-        rect m2 [expr {$first - 0.145}] [expr {$top + 0.17}] [expr {$top_last + 0.145}] [expr {$top + 0.23 + $strap}]
-        rect via1 [expr {$first - 0.1}] [expr {$top + 0.2}] [expr {$top_last + 0.1}] [expr {$top + 0.2 + $strap}]
-    }
-    if {[lsearch $feed bottom] >= 0} {
-        rect m2 [expr {$bottom_first - 0.145}] [expr {$bottom - 0.23 - $strap}] [expr {$last + 0.145}] [expr {$bottom - 0.17}]
-        rect via1 [expr {$bottom_first - 0.1}] [expr {$bottom - 0.2 - $strap}] [expr {$last + 0.1}] [expr {$bottom - 0.2}]
+    # a fed end gets a bus widened outward under the strap; at the other end each pad
+    # only gets metal1 enough for its minimum area
+    set counts {}
+    foreach {side pad sign x1 x2} [list top $top 1 $first $top_last bottom $bottom -1 $bottom_first $last] {
+        set inner [expr {$pad - $sign * 0.115}]
+        set pads [expr {int(round(($x2 - $x1) / [dict get $device pitch] / $step)) + 1}]
+        if {[lsearch $feed $side] < 0} {
+            set outer [expr {$pad + $sign * 0.175}]
+            for {set i 0} {$i < $pads} {incr i} {
+                set x [expr {$x1 + $i * $step * [dict get $device pitch]}]
+                rect m1 [expr {$x - 0.145}] [expr {min($inner, $outer)}] [expr {$x + 0.145}] [expr {max($inner, $outer)}]
+            }
+            continue
+        }
+        set outer [expr {$pad + $sign * (0.23 + $strap)}]
+        rect m1 [expr {$x1 - 0.145}] [expr {min($inner, $outer)}] [expr {$x2 + 0.145}] [expr {max($inner, $outer)}]
+        set a [expr {$pad + $sign * 0.17}]
+        rect m2 [expr {$x1 - 0.145}] [expr {min($a, $outer)}] [expr {$x2 + 0.145}] [expr {max($a, $outer)}]
+        set a [expr {$pad + $sign * 0.2}]
+        set b [expr {$pad + $sign * (0.2 + $strap)}]
+        rect via1 [expr {$x1 - 0.1}] [expr {min($a, $b)}] [expr {$x2 + 0.1}] [expr {max($a, $b)}]
+
+        # second row: contacts at the contact pitch, li along the row, mcons at their own pitch
+        if {$rows == 2} {
+            set y [expr {$pad + $sign * 0.36}]
+            set span [expr {$x2 - $x1 + 0.17}]
+            set cuts [expr {int(floor(($span + 0.17) / 0.34 + 1e-6))}]
+            set start [expr {($x1 + $x2) / 2.0 - (($cuts - 1) * 0.34) / 2.0}]
+            for {set i 0} {$i < $cuts} {incr i} {
+                set x [expr {$start + $i * 0.34}]
+                rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            rect li [expr {$start - 0.165}] [expr {$y - 0.085}] [expr {$start + ($cuts - 1) * 0.34 + 0.165}] [expr {$y + 0.085}]
+            set vias [expr {int(floor(($span + 0.19) / 0.36 + 1e-6))}]
+            set start [expr {($x1 + $x2) / 2.0 - (($vias - 1) * 0.36) / 2.0}]
+            for {set i 0} {$i < $vias} {incr i} {
+                set x [expr {$start + $i * 0.36}]
+                rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            incr pads $cuts
+        }
+        lappend counts $pads
     }
 
     # dummies
@@ -167,11 +209,11 @@ proc gates {device feed} {
                 [expr {$sn + 0.115}] [expr {max($pad, $cy + $sign * ($edge - 0.1))}]
         }
     }
+    return $counts
 }
 
 # gate straps carried to a metal3 bar beside the guard ring
-proc gate_bar {device feed side} {
-    global strap
+proc gate_bar {device feed side strap} {
     set top [dict get $device top]
     set bottom [dict get $device bottom]
     if {$side eq "left"} {
@@ -202,60 +244,113 @@ proc gate_bar {device feed side} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# metal3 down to a metal2 plate that lies under the band given
+proc drop {x1 y1 x2 y2} {
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.025}]
+}
+
 proc via3_on {bar} {
     lassign $bar x1 y1 x2 y2
     rect via3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
-# source and drain plates on metal2: the outer strips (dummies and end
-# sources) on one half of the finger width, the inner strips on the other;
-# sides lists the guard ring sides that the outer plate reaches
-proc plates {device outer m3 sides {plate 2.4}} {
+# strip contacts and plates: the inner strips (drains) get metal1 only under their
+# plates, and the outer strips (sources and dummies) everywhere else but 0.2 um clear
+# of them, so that no metal1 of one net runs beside the other's; each plate is a
+# band {y1 y2} about the row's centre line; returns each band inset for metal3
+proc plates {device inner_bands outer_bands m3 sides} {
     set n [expr {[dict get $device fingers] - 1}]
     set cy [dict get $device cy]
-    set edge [expr {[dict get $device w] / 2.0}]
-    set middle [expr {$edge - $plate}]
-    set x1 [expr {[strip $device 0] - 0.16}]
-    set x2 [expr {[strip $device [expr {$n + 1}]] + 0.16}]
-    if {$outer eq "lower"} {set sign -1} else {set sign 1}
-    foreach half {outer inner} {
-        set a [expr {$cy + $sign * $middle}]
-        set b [expr {$cy + $sign * $edge}]
-        set va [expr {$cy + $sign * ($middle + 0.05)}]
-        set vb [expr {$cy + $sign * ($edge - 0.05)}]
-        if {$half eq "outer"} {
-            set strips [list 0 [expr {$n + 1}]]
-            for {set j 1} {$j <= $n} {incr j 2} {lappend strips $j}
-        } else {
-            set strips {}
-            for {set j 2} {$j < $n} {incr j 2} {lappend strips $j}
-        }
-        set px1 $x1
-        set px2 $x2
-        if {$half eq "outer"} {
-            foreach side $sides {
-                set x [dict get $device ring$side]
-                if {$side eq "l"} {set px1 [expr {$x - 0.3}]} else {set px2 [expr {$x + 0.3}]}
-                rect m1 [expr {$x - 0.3}] [dict get $device ringb] [expr {$x + 0.3}] [dict get $device ringt]
-                rect via1 [expr {$x - 0.13}] [expr {min($va, $vb)}] [expr {$x + 0.13}] [expr {max($va, $vb)}]
-            }
-        }
-        rect m2 $px1 [expr {min($a, $b)}] $px2 [expr {max($a, $b)}]
+    set column [expr {[dict get $device w] / 2.0 - 0.06}]
+
+    set outer_strips [list 0 [expr {$n + 1}]]
+    for {set j 1} {$j <= $n} {incr j 2} {lappend outer_strips $j}
+    set inner_strips {}
+    for {set j 2} {$j < $n} {incr j 2} {lappend inner_strips $j}
+
+    # contact runs along each strip
+    set inner_runs {}
+    foreach band $inner_bands {
+        lassign $band y1 y2
+        lappend inner_runs [list [expr {max($y1, -$column)}] [expr {min($y2, $column)}]]
+    }
+    set outer_runs {}
+    set from -$column
+    foreach band [lsort -real -index 0 $inner_bands] {
+        lassign $band y1 y2
+        if {$y1 - 0.32 > $from} {lappend outer_runs [list $from [expr {$y1 - 0.32}]]}
+        set from [expr {$y2 + 0.32}]
+    }
+    if {$from < $column} {lappend outer_runs [list $from $column]}
+    # the end strips face only outer strips, and carry the dummies' gates from either end
+    set ends [list 0 [expr {$n + 1}]]
+    set full [list [list -$column $column]]
+    foreach {strips runs} [list $inner_strips $inner_runs [lrange $outer_strips 2 end] $outer_runs $ends $full] {
         foreach j $strips {
             set x [strip $device $j]
-            rect m1 [expr {$x - 0.13}] [expr {min($a, $b)}] [expr {$x + 0.13}] [expr {max($a, $b)}]
-            rect via1 [expr {$x - 0.13}] [expr {min($va, $vb)}] [expr {$x + 0.13}] [expr {max($va, $vb)}]
+            foreach run $runs {
+                lassign $run y1 y2
+                rect viali [expr {$x - 0.085}] [expr {$cy + $y1}] [expr {$x + 0.085}] [expr {$cy + $y2}]
+                rect m1 [expr {$x - 0.115}] [expr {$cy + $y1 - 0.06}] [expr {$x + 0.115}] [expr {$cy + $y2 + 0.06}]
+            }
         }
-        if {[lsearch $m3 $half] >= 0} {
-            set ma [expr {$cy + $sign * ($middle + 0.175)}]
-            set mb [expr {$cy + $sign * ($edge - 0.075)}]
-            rect m3 $x1 [expr {min($ma, $mb)}] $x2 [expr {max($ma, $mb)}]
-            set ca [expr {$cy + $sign * ($middle + 0.2)}]
-            set cb [expr {$cy + $sign * ($edge - 0.1)}]
-            rect via2 [expr {$x1 + 0.05}] [expr {min($ca, $cb)}] [expr {$x2 - 0.05}] [expr {max($ca, $cb)}]
-        }
-        set sign [expr {-$sign}]
     }
+
+    # plates
+    set bands {}
+    foreach half {outer inner} {
+        if {$half eq "outer"} {
+            set strips $outer_strips
+            set x1 [expr {[strip $device 0] - 0.16}]
+            set x2 [expr {[strip $device [expr {$n + 1}]] + 0.16}]
+        } else {
+            set strips $inner_strips
+            set x1 [expr {[strip $device 2] - 0.16}]
+            set x2 [expr {[strip $device [expr {$n - 1}]] + 0.16}]
+        }
+        set found {}
+        foreach band [set ${half}_bands] {
+            lassign $band a b
+            set a [expr {$cy + $a}]
+            set b [expr {$cy + $b}]
+            set px1 $x1
+            set px2 $x2
+            if {$half eq "outer"} {
+                foreach side $sides {
+                    set x [dict get $device ring$side]
+                    if {$side eq "l"} {set px1 [expr {$x - 0.3}]} else {set px2 [expr {$x + 0.3}]}
+                    rect m1 [expr {$x - 0.3}] [dict get $device ringb] [expr {$x + 0.3}] [dict get $device ringt]
+                    rect via1 [expr {$x - 0.13}] [expr {$a + 0.05}] [expr {$x + 0.13}] [expr {$b - 0.05}]
+                }
+            }
+            rect m2 $px1 $a $px2 $b
+            foreach j $strips {
+                set x [strip $device $j]
+                rect m1 [expr {$x - 0.13}] $a [expr {$x + 0.13}] $b
+                rect via1 [expr {$x - 0.13}] [expr {$a + 0.05}] [expr {$x + 0.13}] [expr {$b - 0.05}]
+            }
+            if {[lsearch $m3 $half] >= 0} {
+                rect m3 $x1 [expr {$a + 0.075}] $x2 [expr {$b - 0.075}]
+                rect via2 [expr {$x1 + 0.05}] [expr {$a + 0.1}] [expr {$x2 - 0.05}] [expr {$b - 0.1}]
+            }
+            lappend found [list [expr {$a + 0.075}] [expr {$b - 0.075}]]
+        }
+        dict set bands $half $found
+    }
+    return $bands
+}
+
+# plate bands of a row with its drain plate at one edge, clear of the gate bus, and its
+# source plate at the other
+proc edge_bands {device inner drain source clear} {
+    set edge [expr {[dict get $device w] / 2.0}]
+    set sign [expr {$inner eq "top" ? 1 : -1}]
+    set a [expr {$sign * ($edge - $clear)}]
+    set b [expr {$sign * ($edge - $clear - $drain)}]
+    set c [expr {-$sign * $edge}]
+    set d [expr {-$sign * ($edge - $source)}]
+    return [list [list [list [expr {min($a, $b)}] [expr {max($a, $b)}]]] \
+        [list [list [expr {min($c, $d)}] [expr {max($c, $d)}]]]]
 }
 
 # supply ring
@@ -284,20 +379,32 @@ set m1 [mos xm1 nfet $gate_length $finger_width [expr {$finger_count + 2}] 70.65
 if {abs([dict get $m1 pitch] - $finger_pitch) > 1e-6} {
     error "m1 finger pitch [dict get $m1 pitch] is not $finger_pitch"
 }
-gates $m1 $feed
-plates $m1 lower {inner} $sides $source_strap_width
-set g1bar [gate_bar $m1 $feed left]
+set contacts [gates $m1 $feed $strap 2]
+if {[tcl::mathfunc::min {*}$contacts] != $gate_contacts_per_end} {
+    error "m1 has $contacts poly contacts at its fed ends, not $gate_contacts_per_end"
+}
+
+# drain plate along the middle of the fingers, source plates at both edges, so that
+# the gate buses face source metal only
+set half [expr {$drain_plate_width / 2.0}]
+set edge [expr {$finger_width / 2.0}]
+set inside [expr {$edge - $source_strap_width / 2.0}]
+set m1bands [plates $m1 [list [list -$half $half]] [list [list -$edge -$inside] [list $inside $edge]] {inner} $sides]
+lassign [lindex [dict get $m1bands inner] 0] d1y1 d1y2
+set g1bar [gate_bar $m1 $feed left $strap]
 via3_on $g1bar
 lassign $g1bar x1 y1 x2 y2
 rect m4 [expr {$c1x + 43.0}] $y1 $x2 $y2
 rect m1 [expr {[dict get $m1 ringl] - 0.3}] [expr {$ring - 0.1}] \
     [expr {[dict get $m1 ringr] + 0.3}] [expr {[dict get $m1 ringb] + 0.115}]
 
-# r1, two halves side by side
+# r1 above cc, two halves side by side
+set ccx 89.0
+set ccy 4.0
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xr1 w 5.73 l 6.47 nx 2 \
     viagb 100 viagt 100 viagl 80 viagr 80
-place xr1 [dict get $m1 cx] 28.0
+place_corner xr1 $ccx 27.0
 select cell xr1
 lassign [box values] rx ry
 select clear
@@ -311,17 +418,15 @@ foreach {c e} {0.89 2.935 9.355 11.4} {
     rect via2 [expr {$rx + 0.95}] [expr {$ry + $c + 0.1}] [expr {$rx + 12.65}] [expr {$ry + $e - 0.1}]
     rect m3 [expr {$rx + 0.85}] [expr {$ry + $c}] [expr {$rx + 12.75}] [expr {$ry + $e}]
 }
-rect m1 $rx [dict get $m1 ringt] [expr {$rx + 0.6}] [expr {$ry + 1.0}]
-rect m1 [expr {$rx + 13.0}] [dict get $m1 ringt] [expr {$rx + 13.6}] [expr {$ry + 1.0}]
+rect m1 $rx [expr {$ry + 12.0}] [expr {$rx + 0.6}] [expr {$height - $ring + 0.1}]
+rect m1 [expr {$rx + 13.0}] [expr {$ry + 12.0}] [expr {$rx + 13.6}] [expr {$height - $ring + 0.1}]
 pin TANK m3 [expr {$rx + 3.5}] [expr {$ry + 10.0}] [expr {$rx + 10.1}] $height
 
-# d1 to r1 and cc
-set ccx 89.0
-set ccy 4.0
-rect m3 [expr {$rx + 5.0}] [expr {[dict get $m1 cy] + 1.0}] [expr {$rx + 8.6}] [expr {$ry + 1.5}]
-rect m3 [expr {[dict get $m1 right] - 1.0}] [expr {[dict get $m1 cy] + 0.275}] \
-    [expr {$ccx + 1.0}] [expr {[dict get $m1 cy] + 2.425}]
-box values [grid [expr {$rx + 6.0}]] 18.0 [grid [expr {$rx + 7.0}]] 19.0
+# d1 to cc and on up its contact strip to r1
+rect m3 [expr {[dict get $m1 right] - 1.5}] $d1y1 [expr {$ccx + 1.0}] $d1y2
+rect m3 [expr {[dict get $m1 right] - 1.5}] [expr {[dict get $m1 cy] - 0.5}] [expr {$ccx + 1.0}] [expr {[dict get $m1 cy] + 0.5}]
+rect m3 $ccx $d1y1 [expr {$ccx + 1.0}] [expr {$ry + 1.5}]
+box values [grid [expr {[dict get $m1 right] + 1.0}]] [grid $d1y1] [grid [expr {[dict get $m1 right] + 1.5}]] [grid $d1y2]
 label d1 c m3
 
 # cc, its bottom-plate contact on the d1 side
@@ -329,9 +434,9 @@ mim xcc $ccx $ccy 1
 
 # gain stage
 set m2 [mos xm2 nfet 0.15 5.0 34 123.2 12.0]
-gates $m2 {top bottom}
-plates $m2 lower {inner} {l r}
-set g2bar [gate_bar $m2 {top bottom} left]
+gates $m2 {bottom} 0.5
+set m2bands [plates $m2 {*}[edge_bands $m2 top 0.5 2.4 0.2] {} {l r}]
+set g2bar [gate_bar $m2 {bottom} left 0.5]
 via3_on $g2bar
 lassign $g2bar x1 y1 x2 y2
 rect m4 [expr {$ccx + 21.0}] $y1 $x2 $y2
@@ -341,37 +446,43 @@ rect m1 [expr {[dict get $m2 ringl] - 0.3}] [expr {$ring - 0.1}] \
 
 # load
 set m3 [mos xm3 pfet 0.25 5.0 34 123.2 23.6]
-gates $m3 {bottom}
-plates $m3 upper {outer inner} {l r}
-set vbpbar [gate_bar $m3 {bottom} right]
+gates $m3 {top} 0.4
+set m3bands [plates $m3 {*}[edge_bands $m3 bottom 0.5 2.4 0.2] {outer} {l r}]
+lassign [lindex [dict get $m3bands inner] 0] d2y1 d2y2
+lassign [lindex [dict get $m3bands outer] 0] vddy1 vddy2
+set vbpbar [gate_bar $m3 {top} right 0.4]
 via3_on $vbpbar
 lassign $vbpbar x1 y1 x2 y2
 rect m4 $x1 1.0 $x2 $y2
 pin VBP m4 $x1 0 $x2 1.0
 
 # d2 between gain stage and load
-rect m3 [expr {[dict get $m2 cx] - 1.5}] [expr {[dict get $m2 cy] + 2.0}] \
-    [expr {[dict get $m2 cx] + 1.5}] [expr {[dict get $m3 cy] - 1.0}]
-box values [grid [expr {[dict get $m2 cx] - 1.0}]] 17.5 [grid [dict get $m2 cx]] 18.5
+lassign [lindex [dict get $m2bands inner] 0] y1 y2
+rect m3 [expr {[dict get $m2 cx] - 0.5}] $y1 [expr {[dict get $m2 cx] + 0.5}] $d2y2
+drop [expr {[dict get $m2 cx] - 0.5}] $y1 [expr {[dict get $m2 cx] + 0.5}] $y2
+drop [expr {[dict get $m2 cx] - 0.5}] $d2y1 [expr {[dict get $m2 cx] + 0.5}] $d2y2
+box values [grid [expr {[dict get $m2 cx] - 0.5}]] 17.5 [grid [expr {[dict get $m2 cx] + 0.5}]] 18.5
 label d2 c m3
 
 # follower, gate from d2 on the left
-set m4 [mos xm4 nfet 0.15 5.0 50 127.5 46.7]
-gates $m4 {bottom}
-plates $m4 lower {outer inner} {}
-set d2bar [gate_bar $m4 {bottom} left]
+set m4 [mos xm4 nfet 0.15 5.0 50 127.5 36.0]
+gates $m4 {bottom} 0.4
+set m4bands [plates $m4 {*}[edge_bands $m4 top 1.0 2.4 0.0] {outer inner} {}]
+set d2bar [gate_bar $m4 {bottom} left 0.4]
 lassign $d2bar x1 y1 x2 y2
-rect m3 112.05 [expr {[dict get $m3 cy] - 2.425}] 113.25 $y2
+rect m3 112.05 $d2y1 112.55 $y2
 rect m3 112.05 $y1 $x2 $y2
-rect m3 112.05 [expr {[dict get $m3 cy] - 2.425}] [expr {[dict get $m3 left] + 1.0}] [expr {[dict get $m3 cy] - 0.275}]
-rect m1 [expr {[dict get $m4 ringl] - 0.3}] [expr {[dict get $m4 ringt] - 0.115}] \
-    [expr {[dict get $m4 ringr] + 0.3}] [expr {$height - $ring + 0.1}]
+rect m3 112.05 $d2y1 [expr {[dict get $m3 left] + 2.0}] $d2y2
+drop [expr {[dict get $m3 left] + 1.0}] $d2y1 [expr {[dict get $m3 left] + 2.0}] $d2y2
+foreach x [list [dict get $m4 ringl] [dict get $m4 ringr]] {
+    rect m1 [expr {$x - 0.5}] [expr {[dict get $m4 ringt] - 0.115}] [expr {$x + 0.5}] [expr {$height - $ring + 0.1}]
+}
 
 # sink
 set m5 [mos xm5 nfet 0.3 5.0 18 143.3 12.0]
-gates $m5 {top}
-plates $m5 lower {inner} {l r}
-set vbnbar [gate_bar $m5 {top} right]
+gates $m5 {top} 0.4
+set m5bands [plates $m5 {*}[edge_bands $m5 top 1.0 2.4 0.0] {inner} {l r}]
+set vbnbar [gate_bar $m5 {top} right 0.4]
 via3_on $vbnbar
 lassign $vbnbar x1 y1 x2 y2
 rect m4 $x1 1.0 $x2 $y2
@@ -382,7 +493,7 @@ rect m1 [expr {[dict get $m5 ringl] - 0.3}] [expr {$ring - 0.1}] \
 # power-down switch from d2 to the supply ring
 set m2off_x 143.3
 set m2off_y 24.0
-set m2off [mos xm2off nfet 0.15 1.0 1 $m2off_x $m2off_y]
+set m2off [mos xm2off nfet 0.15 1.0 1 $m2off_x $m2off_y 1.0 100]
 set source [strip $m2off 0]
 set drain [strip $m2off 1]
 rect m1 [expr {[dict get $m2off ringl] - 0.13}] [expr {$m2off_y - 0.5}] [expr {$source + 0.115}] [expr {$m2off_y + 0.5}]
@@ -391,9 +502,9 @@ rect m1 [expr {$drain - 0.13}] [expr {$m2off_y - 0.5}] [expr {$drain + 0.13}] [e
 rect via1 [expr {$drain - 0.13}] [expr {$m2off_y - 0.4}] [expr {$drain + 0.13}] [expr {$m2off_y + 0.4}]
 rect m2 [expr {$drain - 0.16}] [expr {$m2off_y - 0.5}] [expr {$drain + 0.38}] [expr {$m2off_y + 0.5}]
 rect via2 [expr {$drain - 0.07}] [expr {$m2off_y - 0.4}] [expr {$drain + 0.28}] [expr {$m2off_y + 0.4}]
-rect m3 [expr {$drain - 0.17}] [expr {[dict get $m3 cy] - 2.425}] [expr {$drain + 0.38}] [expr {$m2off_y + 0.45}]
-rect m3 [expr {[dict get $m3 right] - 1.0}] [expr {[dict get $m3 cy] - 2.425}] \
-    [expr {$drain + 0.38}] [expr {[dict get $m3 cy] - 0.275}]
+rect m3 [expr {$drain - 0.17}] $d2y1 [expr {$drain + 0.38}] [expr {$m2off_y + 0.45}]
+rect m3 [expr {[dict get $m3 right] - 2.0}] $d2y1 [expr {$drain + 0.38}] $d2y2
+drop [expr {[dict get $m3 right] - 2.0}] $d2y1 [expr {[dict get $m3 right] - 1.0}] $d2y2
 rect m1 [expr {$m2off_x - 0.145}] [expr {[dict get $m2off bottom] - 0.35}] \
     [expr {$m2off_x + 0.145}] [expr {[dict get $m2off bottom] + 0.115}]
 set pad [dict get $m2off top]
@@ -413,19 +524,22 @@ pin RFOUT m3 [expr {$cox + 44.0}] 12.0 $width 20.0
 # vs4 joins follower, sink and co
 set vs4x1 146.5
 set vs4x2 148.5
-rect m3 [dict get $m4 right] [expr {[dict get $m4 cy] - 2.425}] $vs4x2 [expr {[dict get $m4 cy] - 0.275}]
-via3_on [list $vs4x1 [expr {[dict get $m4 cy] - 2.425}] $vs4x2 [expr {[dict get $m4 cy] - 0.275}]]
-via3_on [list $vs4x1 [expr {[dict get $m5 cy] + 0.275}] $vs4x2 [expr {[dict get $m5 cy] + 2.425}]]
-rect m4 $vs4x1 1.0 $vs4x2 [expr {[dict get $m4 cy] - 0.275}]
+lassign [lindex [dict get $m4bands outer] 0] y1 y2
+rect m3 [dict get $m4 right] $y1 $vs4x2 $y2
+via3_on [list $vs4x1 $y1 $vs4x2 $y2]
+rect m4 $vs4x1 1.0 $vs4x2 $y2
+lassign [lindex [dict get $m5bands inner] 0] y1 y2
+via3_on [list $vs4x1 $y1 $vs4x2 $y2]
 rect m4 $vs4x1 30.0 [expr {$cox + 1.0}] 40.0
 pin VS4 m4 $vs4x1 0 $vs4x2 1.0
 
 # supply to the load and the follower drain
 set vddx1 120.0
 set vddx2 126.0
-via3_on [list $vddx1 [expr {[dict get $m3 cy] + 0.275}] $vddx2 [expr {[dict get $m3 cy] + 2.425}]]
-via3_on [list $vddx1 [expr {[dict get $m4 cy] + 0.275}] $vddx2 [expr {[dict get $m4 cy] + 2.425}]]
-rect m4 $vddx1 [expr {[dict get $m3 cy] + 0.275}] $vddx2 [expr {$height - 1.0}]
+via3_on [list $vddx1 $vddy1 $vddx2 $vddy2]
+lassign [lindex [dict get $m4bands inner] 0] y1 y2
+via3_on [list $vddx1 $y1 $vddx2 $y2]
+rect m4 $vddx1 $vddy1 $vddx2 [expr {$height - 1.0}]
 pin VDD m4 $vddx1 [expr {$height - 1.0}] $vddx2 $height
 
 writeall force

@@ -226,10 +226,10 @@ def test_plate_order_of_a_mim_does_not_matter():
 
 def test_capacitors_of_the_rf_block_by_their_nodes():
     elements = sizing.read_cell(ROOT / "circuits" / "bowvane_rf.spice", sizing.RF_CELL)
-    nodes = {name: set(elements[name].nodes) for name in ("xc1", "xcc", "xco")}
-    assert nodes == {"xc1": {"g1", "rfin"}, "xcc": {"g2", "d1"}, "xco": {"vs4", "rfout"}}
-    bottoms = {name: elements[name].nodes[0] for name in ("cb_c1", "cb_cc", "cb_co")}
-    assert bottoms == {"cb_c1": "rfin", "cb_cc": "d1", "cb_co": "rfout"}
+    units = {name: elements[name].nodes for name in elements if elements[name].model == sizing.MIM}
+    # top plate first: c1 and cc on the gate side, co on vs4
+    assert units == {**{f"xc1{unit}": ["g1", "rfin"] for unit in "abcd"}, "xcc": ["g2", "d1"],
+                     **{f"xco{unit}": ["vs4", "rfout"] for unit in "abcd"}}
 
 
 def test_gate_resistors_join_the_rf_nodes():
@@ -277,7 +277,7 @@ def test_gate_loss_scales_below_the_band():
 
 
 def test_m1_candidates_keep_the_gate_node():
-    elements = {"rs1": sizing.Element("rs1", ["s1", "vss"], value=0.5)}
+    elements = {}
     passives = {"xr1a": sizing.Passive(resistance=440.0), "xr1b": sizing.Passive(resistance=440.0)}
     coils = {"rl2": 6.13}
     m1 = sizing.Probe("xm1", sizing.NFET, sizing.mos_params(60, 0.15), vds=1.12, vbs=-1.5e-3,
@@ -287,9 +287,9 @@ def test_m1_candidates_keep_the_gate_node():
     same = candidates["m1_60"]
     assert (same.vds, same.vgs, same.vbs) == pytest.approx((m1.vds, m1.vgs, m1.vbs), abs=1e-12)
     wider = candidates["m1_120"]
-    assert wider.vds == pytest.approx(1.12 - 3e-3 * (220.0 + 6.13 + 0.5), rel=1e-9)
-    assert wider.vgs == pytest.approx(0.745 - 3e-3 * 0.5, rel=1e-9)
-    assert wider.vbs == pytest.approx(-1.5e-3 - 3e-3 * 0.5, rel=1e-9)
+    # the drain drops by the added current in r1 and l2's loss; gate and source stay
+    assert wider.vds == pytest.approx(1.12 - 3e-3 * (220.0 + 6.13), rel=1e-9)
+    assert (wider.vgs, wider.vbs) == pytest.approx((0.745, -1.5e-3), abs=1e-12)
     assert wider.params["nf"] == 120
 
 
