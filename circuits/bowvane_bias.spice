@@ -18,14 +18,20 @@ xmnp pb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
 * 2x, with xm3r sets m3 to 1.3 mA
 xmn3 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
 + ad=1.16 as=1.45 pd=10.32 ps=12.9
+* 9/4, 25 uA through the target load sets sense to 50 uA and m1 to 3.0 mA
+xtarget target IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=2 nf=9
++ ad=1.45 as=1.45 pd=12.9 ps=12.9
+* 1x, the amplifier's tail
+xtail tail IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * pmos mirror
 * diode, 1 um fingers like its copies, short for a fast pb
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
-* 29/16 of xmpb, sets m1 to 3.0 mA at tt
-xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=1 nf=29
-+ ad=4.35 as=4.35 pd=38.7 ps=38.7
+* equal to xmpb, a base current into g1r under its least need, the trim adds the rest
+xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
++ ad=2.32 as=2.61 pd=20.64 ps=23.22
 * equal to xmpb, sets m5 to 2.0 mA at tt
 xmp5 VBN pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
@@ -33,10 +39,82 @@ xmp5 VBN pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 xmpx G2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=12
 + ad=1.74 as=2.03 pd=15.48 ps=18.06
 
-* replicas
-* one finger of m1, ratio trimmed for its lower vds
+* m1 bias at m1's own drain voltage
+* one finger of m1 as a diode, sets g1r fast on a wake; the trim sets its current
 xm1r g1r g1r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one finger of m1 at m1's drain voltage, m1 carries 60 times its current
+xsense sense g1r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 13.3 kohm in eight units, about 60 times r1 and l2's loss, so sense sits where m1's drain does
+xsenseload1 VDD senseload1 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* second unit
+xsenseload2 senseload1 senseload2 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* third unit
+xsenseload3 senseload2 senseload3 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* fourth unit
+xsenseload4 senseload3 senseload4 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* fifth unit
+xsenseload5 senseload4 senseload5 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* sixth unit
+xsenseload6 senseload5 senseload6 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* seventh unit
+xsenseload7 senseload6 senseload7 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* eighth unit
+xsenseload8 senseload7 sense VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* twice the sense load in sixteen units, so sense matches target at twice the target current
+xtargetload1 VDD targetload1 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 2
+xtargetload2 targetload1 targetload2 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 3
+xtargetload3 targetload2 targetload3 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 4
+xtargetload4 targetload3 targetload4 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 5
+xtargetload5 targetload4 targetload5 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 6
+xtargetload6 targetload5 targetload6 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 7
+xtargetload7 targetload6 targetload7 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 8
+xtargetload8 targetload7 targetload8 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 9
+xtargetload9 targetload8 targetload9 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 10
+xtargetload10 targetload9 targetload10 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 11
+xtargetload11 targetload10 targetload11 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 12
+xtargetload12 targetload11 targetload12 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 13
+xtargetload13 targetload12 targetload13 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 14
+xtargetload14 targetload13 targetload14 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 15
+xtargetload15 targetload14 targetload15 VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* unit 16
+xtargetload16 targetload15 target VSS sky130_fd_pr__res_high_po w=1.41 l=6
+
+* amplifier from sense and target to the trim
+* narrow, its vgs keeps the mirror side saturated at sf_cold; 5 um2, a few mV of offset
+xinputtarget mirror target tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* equal to xinputtarget
+xinputsense trim sense tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* wide and short for a low vsg at -40 C and 1.62 V
+xloadmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=9.28 as=10.44 pd=68.64 ps=77.22
+* equal to xloadmirror
+xloadtrim trim mirror VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=9.28 as=10.44 pd=68.64 ps=77.22
+* adds 5 to 35 uA to g1r over corners, wide for a trim near the mirror's level
+xtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12
++ ad=6.96 as=8.12 pd=51.48 ps=60.06
+* 0.8 pF, the dominant pole: 61 to 74 degrees of margin, 38 or more while the bypass is on
+xtrimcap trim VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* replicas
 * m3 at l = 0.25, 1/74 of it trims m3 to 1.3 mA
 xm3r VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.25
 + ad=0.6264 as=0.6264 pd=4.9 ps=4.9
@@ -69,6 +147,9 @@ xmpd2 pb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 * m3 off, drives its large gate
 xmpd3 VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim off, small
+xtrimoff trim pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * m5 off
 xmpd4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -9,104 +9,65 @@ xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pmos mirror
-* four times the 16 um unit for the four pair copies; long against vsd mismatch
-xmpa vc pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
-* diode, equal to xmpa
-xmpb pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
-* iref copy near 1:4, 11.2 uA and m1 at 3.0 mA at tt
-xmpo IREF pg VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4
-+ ad=2.204 as=3.306 pd=16.36 ps=24.54
+* as wide as xmpb and xlift together, so the 1x side carries the whole k side current
+xmpa ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40
++ ad=23.2 as=24.36 pd=171.6 ps=180.2
+* diode, three quarters of the k side current at the density of xmpa
+xmpb pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30
++ ad=17.4 as=18.56 pd=128.7 ps=137.3
+* the last quarter of the k side current, through xlevel into pg
+xlift lift pg VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
++ ad=5.8 as=6.96 pd=42.9 ps=51.48
+* iref copy near 1:7, 11.2 uA at tt
+xmpo IREF pg VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=4
++ ad=2.465 as=3.697 pd=18.16 ps=27.24
 
-* nmos pair 1:4 in four copies with cascodes gated from vc
-* 1x unit, l and density of m1; four separate copies average the offset
-xma1 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 um against the 16 um of xmcb1 sets equal vds in the 1x and k units
-xmca1 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nmos pair 1:4 in two copies with cascodes gated from vc
+* 1x unit, one finger of m1 at its density; two copies average the offset
+xma1 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 um against the 80 um of xmcb1 sets equal vds in the 1x and k units
+xmca1 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 * second 1x unit
-xma2 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode of the second 1x unit
-xmca2 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* third 1x unit
-xma3 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode of the third 1x unit
-xmca3 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fourth 1x unit
-xma4 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode of the fourth 1x unit
-xmca4 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* k unit as four separate 1x devices. the kit scales a corner's threshold
+xmca2 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* k unit as four separate fingers of m1. the kit scales a corner's threshold
 * shift with the total width of an instance, not the finger width, so a
 * four-finger k unit drifts from the 1x units at sf and fs
-xmb1a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * second device of the first k unit
-xmb1b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * third device of the first k unit
-xmb1c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * fourth device of the first k unit
-xmb1d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* low vgs, keeps its own vds above 0.15 V at the low pg of sf_cold
-xmcb1 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmb1d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 80 um in 16 fingers, the density of xlevel, so vc sits one vgs above xb
+xmcb1 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
 * first device of the second k unit
-xmb2a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * second device of the second k unit
-xmb2b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * third device of the second k unit
-xmb2c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * fourth device of the second k unit
-xmb2d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode of the second k unit
-xmcb2 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* first device of the third k unit
-xmb3a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second device of the third k unit
-xmb3b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* third device of the third k unit
-xmb3c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fourth device of the third k unit
-xmb3d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode of the third k unit
-xmcb3 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* first device of the fourth k unit
-xmb4a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second device of the fourth k unit
-xmb4b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* third device of the fourth k unit
-xmb4c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fourth device of the fourth k unit
-xmb4d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode of the fourth k unit
-xmcb4 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* rb, four units of r2 and rb2 in parallel for the fourfold current
+xmcb2 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
+* rb, ten units of r2 and rb2 in parallel, 693 ohm puts each unit at m1's density
 xrb1 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * second unit of rb
 xrb2 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
@@ -114,16 +75,32 @@ xrb2 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xrb3 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * fourth unit of rb
 xrb4 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* cuts rb in power-down, four times wider for under 2% of the quarter rb
-xmsw nrbs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16
-+ ad=4.64 as=5.22 pd=36.64 ps=41.22
+* fifth unit of rb
+xrb5 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* sixth unit of rb
+xrb6 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* seventh unit of rb
+xrb7 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* eighth unit of rb
+xrb8 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* ninth unit of rb
+xrb9 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* tenth unit of rb
+xrb10 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* cuts rb in power-down, 80 um keeps it under 2% of rb
+xmsw nrbs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
++ ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * cascode gate bias
-* two units of rb in parallel, so the 1x current puts vc one pair overdrive
-* above ng and every pair unit about 0.1 V above vdsat
-xrc1 vc ng VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* second unit of rc
-xrc2 vc ng VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* vc sits one vgs of xlevel above pg less the drop of xdrop, so each k unit
+* runs up to pg less about 0.1 V and the pair's vds grows with the supply
+* density of the k cascodes, its vgs matches theirs
+xlevel vc lift pg VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
+* two units of rb in parallel, 3.5 kohm drops about 0.1 V at the lift current
+xdrop1 lift vc VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* second unit of xdrop
+xdrop2 lift vc VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * power-down
 * small, holds the pmos gates at vdd
