@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked failing cases
-by hand and with small-signal nodal models, and no circuit was simulated. A second reading of the plan
-added three cases. Each row gives the failing case, its severity, the fix and the test or run that
-covers it.
+by hand and with small-signal nodal models, and no circuit was simulated (rows 1 to 8). The first cut
+was then read as netlists and run at crossings, and the plan's sections on bias over process skew,
+linearity and layout were reviewed by hand and from the recorded S-parameters (rows 9 to 15). Rows 16
+to 18 were found while building the first cut. Each row gives the failing case, its severity, the fix
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +73,77 @@ covers it.
        The tone's amplitude is fitted on the simulator's own time points.
      - CI time; the rezin command bench prints sizing_cpu_s
    * - 9
-     - In power-down G2 is pulled low and VBP high, so nothing sets M2's drain, which can stay high
-       and leave the follower conducting into G2's pull-down. A power-down bench that starts with
-       PD high solves that node from leakage alone and passes.
-     - medium
-     - A small switch in bowvane_rf pulls M2's drain to VSS while PD is high. The pd bench raises
-       PD after normal operation. A pd run at ff with the switch's gate tied off still gave 0.27 uA,
-       because this bias block lifts VBP before G2 falls, so the switch holds the node whatever the
-       order of the edges.
-     - ipd row at every corner
+     - At sf, 1.62 V, -40 C, res and cap high the first cut's reference left strong inversion. The
+       voltage across RB was 41 mV against 77 mV at tt, M1 ran at 1.5 mA, S21 was 14.4 dB and 2 of
+       20 mismatch samples fell below 10 dB. At fs, 1.98 V, 85 C, res and cap low it was 116 mV and
+       the supply current 10.9 mA.
+     - high
+     - Corner sf_cold added to the locked rows. The pair's devices are now all one w = 1 instance,
+       because the kit shifts a device's threshold at a corner by its total width, so a w = 4,
+       nf = 4 K unit and a w = 1 unit drifted apart at the skewed corners. See Reference pair
+       at skewed corners.
+     - every row at sf_cold; row s21_mismatch_sf_cold; the sp bench prints vrb_mv, vds_unit,
+       vds_k, vpg and idd_ma at every corner and crossing
    * - 10
-     - A capacitance-only extraction hides M1's gate poly and source wiring resistance, about
-       9 ohm for single-ended 5 um fingers, which costs S21 and adds noise.
+     - With the cascode gates on ng, each pair unit's VDS is the difference of two gate-source
+       voltages at one current, below VDSsat in strong and weak inversion alike.
      - medium
-     - The schematic carries estimated gate (3 ohm, fingers contacted at both ends) and source
-       (0.5 ohm) resistances. The extracted netlist must carry the same or extracted values.
-     - sp and noise rows on the schematic; the drawn core is open in signoff/pending
+     - The cascode gates sit on their own node, I Rc above ng, where Rc is two RB units in
+       parallel, so the margin tracks the overdrive.
+     - vds_unit and vds_k printed by the sp bench at every corner and crossing
    * - 11
-     - S21 mismatch was run only at tt and ss, while ss_hot has the least gain, so a sample with a
-       reference offset can miss 10 dB there while every locked row passes.
+     - Neither configuration accepts a netlist with added ideal resistors as the extraction, so
+       M1's gate and source resistance would be lost from the judged rows.
+     - high
+     - The sp, noise and function benches are command benches that insert the calculated
+       resistors into a copy of signoff's extraction and run the same decks. The core's own
+       configuration runs s21_core on the plain extraction.
+     - sp, noise and function rows on the extracted core with the calculated resistance
+       (rgate_calc_ohm and rsource_calc_ohm printed); row s21_core
+   * - 12
+     - The least S11 lay at 2.24 to 2.30 GHz on the schematic, below the band, and the drawn
+       gate's capacitance moves it lower. The crossing ff, -40 C, 1.98 V would miss -7 dB.
      - medium
-     - A project row runs S21 over 20 fixed-seed mismatch samples at ss_hot with the 10 dB limit.
+     - Lg chosen against the extracted gate capacitance, 6.6 nH in place of 8 nH, which puts
+       the least S11 at 2.44 GHz at tt with the core extracted.
+     - s11 row at every corner on the extracted core; row s11_ff_cold
+   * - 13
+     - The plan's port list of the drawn core had no PD, so the switch that holds M2's drain low
+       would be unlabelled or dropped.
+     - medium
+     - PD is a port of bowvane_rf, labelled on metal4 on the edge that faces the bias block.
+     - lvs of bowvane_rf; ipd row with PD raised after normal operation
+   * - 14
+     - A bench probe of an inner net crashes under a layout fault unless that net is labelled in
+       the top cell.
+     - low
+     - d1 and d2 are labelled on metal3. The layout fault is one that lvs catches on its own.
+     - the layout fault cc_unflipped
+   * - 15
+     - The IIP3 of about -24.5 dBm at tt is far below a 2.4 GHz receiver's need, because the
+       follower's 2 mA sink limits RFOUT's swing into 50 ohm.
+     - medium
+     - Recorded as a figure of the datasheet on the transistors. The gain step for strong
+       signals is a later mode.
+     - not built yet: make linearity and the datasheet, listed in signoff/pending
+   * - 16
+     - In power-down G2 is pulled low and VBP high, so nothing sets M2's drain, which can stay
+       high and leave the follower conducting into G2's pull-down. A power-down bench that
+       starts with PD high solves that node from leakage alone and passes.
+     - medium
+     - A small switch in bowvane_rf pulls M2's drain to VSS while PD is high. The pd bench
+       raises PD after normal operation.
+     - ipd row at every corner
+   * - 17
+     - A capacitance-only extraction hides M1's gate poly and source wiring resistance, which
+       cost S21 and add noise.
+     - medium
+     - The resistance is calculated from the drawn fingers and wiring and the kit's sheet and
+       contact values (row 11).
+     - sp and noise rows with the calculated resistance
+   * - 18
+     - S21 mismatch was run only at tt and ss, while ss_hot had the least gain of the first
+       corners.
+     - medium
+     - A project row runs S21 over 20 fixed-seed mismatch samples at ss_hot.
      - row s21_mismatch_ss_hot

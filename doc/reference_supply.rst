@@ -7,6 +7,8 @@ voltage across RB was 57.2, 67.8 and 77.3 mV at 1.62, 1.8 and 1.98 V (tt, plain 
 bias blocks with the rf core). Every bias current followed it by about 15%.
 
 Cascodes on both sides of the pair (a narrow one over the 1x side and one four times wider over the
-4x side, in each of the pair's four copies) now hold the pair's drains at nearly equal voltages.
-The voltage across RB is 75.1, 77.4 and 79.2 mV over the same supplies, and gm1 times RB stays
-within -3% and +4% of tt over the four corners.
+4x side, in each of the pair's four copies) then held the pair's drains at nearly equal voltages.
+The voltage across RB was 75.1, 77.4 and 79.2 mV over the same supplies, and gm1 times RB stayed
+within -3% and +4% of tt over the four first corners. Those cascodes took their gate from the
+pair's own gate line, which left the pair below saturation at the skewed corners, and their gate
+now has a bias of its own (see Reference pair at skewed corners).

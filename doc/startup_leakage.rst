@@ -13,5 +13,8 @@ keeps leakage from half-starting the pair, so a broken injector shows as a dead 
 a slow one.
 
 With the planted fault startup_dead, in which the pull-up's gate is tied to VDD so that only the
-power-down preset sets the sense, the reference stays off after the ramp at tt, ss and ss_hot. At ff,
-85 C, leakage starts it during the ramp.
+power-down preset sets the sense, the first reference stayed off after the ramp at tt, ss and ss_hot,
+and at ff, 85 C, leakage started it during the ramp. Since the pair became fingers of M1, whose
+threshold is about 60 mV below that of the 1 um units, leakage through the K units also starts it
+at tt and ss_hot, and the fault leaves it dead at ss and sf_cold only (startup bench, schematic
+reference with the extracted core). The startup row catches it there.

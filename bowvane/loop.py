@@ -1,0 +1,103 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bowvane import measure, resistance
+from bowvane.measure import MeasureError, require
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+
+# the trim loop of m1's bias, broken between the amplifier's output and the trim device's gate
+CELL, DEVICE, NODE, GATE = "bowvane_bias", "xtrim", "trim", "trim_gate"
+SOURCES = [f"vtrim_inject {GATE} {NODE} dc 0 ac {{loop_vz}}",
+           f"itrim_inject 0 {GATE} dc 0 ac {{loop_iz}}"]
+
+
+def break_loop(text):
+    # the device's gate moves to its own node, joined to the loop by the injection sources
+    lines = resistance.joined(text)
+    start, end = resistance.subckt_span(lines, CELL)
+    found = 0
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if words and words[0].lower() == DEVICE:
+            require(len(words) > 4 and words[2] == NODE,
+                    f"{CELL}: {DEVICE} has no gate on {NODE}: '{lines[index]}'")
+            words[2] = GATE
+            lines[index] = " ".join(words)
+            found += 1
+    require(found == 1, f"{CELL} holds {found} instances named {DEVICE}, expected 1")
+    return "\n".join(lines[:end] + SOURCES + lines[end:]) + "\n"
+
+
+def loop_gain(va, vb, ia, iz=1.0):
+    # middlebrook: the voltage ratio and the current ratio at one break, each of which alone
+    # is loaded by the other side, combined into the loop gain
+    tv = -va / vb
+    ti = ia / (iz - ia)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(frequencies, gain):
+    magnitude = np.abs(gain)
+    require(magnitude[0] > 1, f"loop gain {magnitude[0]:.3g} at {frequencies[0]:g} Hz is below 1")
+    require(np.real(gain[0]) > 0, "loop gain at the lowest frequency is not positive: the loop "
+                                  "is not a negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    require(below.size > 0, f"loop gain stays above 1 up to {frequencies[-1]:g} Hz")
+    index = below[0]
+    # log-linear interpolation of the crossing
+    x = np.log(frequencies[index - 1:index + 1])
+    y = np.log(magnitude[index - 1:index + 1])
+    fraction = -y[0] / (y[1] - y[0])
+    unity = float(np.exp(x[0] + fraction * (x[1] - x[0])))
+    phase = np.unwrap(np.angle(gain))
+    phase_at = float(phase[index - 1] + fraction * (phase[index] - phase[index - 1]))
+    return {"loop_dc_db": float(measure.db20(gain[0])), "unity_mhz": unity / 1e6,
+            "phase_margin_deg": 180.0 + math.degrees(phase_at)}
+
+
+def read_run(path):
+    columns = measure.read_table(path, "frequency")
+    frequencies = measure.real_column(columns, "frequency", path)
+    values = []
+    for name in ("va", "vb", "ia"):
+        require(name in columns, f"{path}: no column '{name}'")
+        values.append(np.asarray(columns[name], dtype=complex))
+    return frequencies, values
+
+
+def run(folder):
+    header = resistance.environment_path("SIGNOFF_HEADER")
+    netlist = resistance.environment_path("SIGNOFF_NETLIST")
+    (folder / "cells_loop.spice").write_text(break_loop(netlist.read_text()))
+    resistance.run_deck(DECK, folder, header, folder / "cells_loop.spice")
+    frequencies, (va, vb, _) = read_run(folder / "loop_v.txt")
+    same, (_, _, ia) = read_run(folder / "loop_i.txt")
+    require(np.allclose(frequencies, same), "the two injection runs have different frequencies")
+    return margins(frequencies, loop_gain(va, vb, ia))
+
+
+def main(arguments=None):
+    argparse.ArgumentParser(prog="python3 -m bowvane.loop",
+                            description="loop gain and phase margin of m1's bias trim loop, by "
+                                        "voltage and current injection at one break").parse_args(arguments)
+    try:
+        figures = run(resistance.environment_path("SIGNOFF_DIR"))
+    except MeasureError as error:
+        print(f"bowvane.loop: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    times = os.times()
+    print(f"bench_cpu_s = {times.user + times.system + times.children_user + times.children_system:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

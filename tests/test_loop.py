@@ -1,0 +1,101 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bowvane import loop
+from bowvane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def two_poles(frequencies, dc=1000.0, first=1e3, second=1e6):
+    s = 1j * frequencies
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def injections(amplifier, driver, load):
+    # a driver of open-circuit gain -amplifier and output impedance driver, loading the load
+    vb = 1 / (1 + amplifier + driver / load)
+    va = vb - 1
+    node = 1 / (1 / load + (1 + amplifier) / driver)
+    ia = node * (1 + amplifier) / driver
+    return va, vb, ia
+
+
+def test_loop_gain_undoes_the_loading_of_both_sides():
+    frequencies = np.geomspace(10, 1e9, 161)
+    amplifier = two_poles(frequencies)
+    driver = 1e6 / (1 + 1j * 2 * np.pi * frequencies * 1e6 * 0.8e-12)
+    load = 1 / (1j * 2 * np.pi * frequencies * 0.2e-12)
+    expected = amplifier * load / (load + driver)
+    measured = loop.loop_gain(*injections(amplifier, driver, load))
+    assert np.allclose(measured, expected, rtol=1e-9)
+    # the voltage ratio alone is off where the driver's impedance matters
+    va, vb, _ = injections(amplifier, driver, load)
+    assert not np.allclose(-va / vb, expected, rtol=0.05)
+
+
+def test_phase_margin_of_two_poles():
+    frequencies = np.geomspace(10, 1e9, 161)
+    gain = two_poles(frequencies)
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_poles(np.array([middle]))[0]) > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e3) + math.atan(low / 1e6))
+    figures = loop.margins(frequencies, gain)
+    assert figures["unity_mhz"] == pytest.approx(low / 1e6, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1.0)
+    assert figures["loop_dc_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_positive_feedback_or_no_crossing_fails():
+    frequencies = np.geomspace(10, 1e9, 161)
+    with pytest.raises(MeasureError, match="not a negative feedback"):
+        loop.margins(frequencies, -two_poles(frequencies))
+    with pytest.raises(MeasureError, match="stays above 1"):
+        loop.margins(frequencies, two_poles(frequencies, dc=1e9, second=1e12))
+    with pytest.raises(MeasureError, match="below 1"):
+        loop.margins(frequencies, two_poles(frequencies, dc=0.5))
+
+
+def test_break_moves_only_the_trim_gate():
+    netlist = (".subckt bowvane_bias VDD VSS PD IREF G1 G2 VS4 VBP VBN\n"
+               "xloadtrim trim mirror VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5\n"
+               "xtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12\n"
+               "+ ad=6.96 as=8.12\n"
+               "xtrimcap trim VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+               ".ends\n")
+    lines = loop.break_loop(netlist).splitlines()
+    assert "xtrim g1r trim_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12" in lines
+    assert lines[1].startswith("xloadtrim trim mirror") and lines[3].startswith("xtrimcap trim VDD")
+    assert lines[4:6] == loop.SOURCES and lines[6] == ".ends"
+
+
+def test_break_without_the_trim_device_fails():
+    with pytest.raises(MeasureError, match="0 instances named xtrim"):
+        loop.break_loop(".subckt bowvane_bias VDD VSS\nxother a trim VSS VSS nfet\n.ends\n")
+    with pytest.raises(MeasureError, match="no gate on trim"):
+        loop.break_loop(".subckt bowvane_bias VDD VSS\nxtrim g1r other VDD VDD pfet\n.ends\n")
+
+
+def test_garbled_run_output_fails(tmp_path):
+    path = tmp_path / "loop_v.txt"
+    path.write_text("frequency va va vb vb\n1e3 1 0 2\n")
+    with pytest.raises(MeasureError):
+        loop.read_run(path)
+    path.write_text("frequency va va vb vb ia ia\n1e3 1 0 2 0 3 0\n")
+    frequencies, (va, vb, ia) = loop.read_run(path)
+    assert (frequencies[0], va[0], vb[0], ia[0]) == (1e3, 1, 2, 3)
+
+
+def test_command_without_a_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "bowvane.loop"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "is not set" in result.stderr and result.stdout == ""
