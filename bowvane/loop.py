@@ -17,14 +17,26 @@ CELL, DEVICE, NODE, GATE = "bowvane_bias", "xtrim", "trim", "trim_gate"
 SOURCES = [f"vtrim_inject {GATE} {NODE} dc 0 ac {{loop_vz}}",
            f"itrim_inject 0 {GATE} dc 0 ac {{loop_iz}}"]
 
+# the wake's state: the one-shot's output and its complement held, so that the bypass
+# switches stay closed and their dummies open
+BYPASS = {"en": "VDD", "enb": "VSS"}
+BYPASS_SWITCHES = ("xms1", "xmd1a", "xmd1b", "xms2", "xmd2a", "xmd2b")
 
-def break_loop(text):
+
+def break_loop(text, bypass=False):
     # the device's gate moves to its own node, joined to the loop by the injection sources
     lines = resistance.joined(text)
     start, end = resistance.subckt_span(lines, CELL)
     found = 0
+    held = set()
     for index in range(start + 1, end):
         words = lines[index].split()
+        if bypass and words and words[0].lower() in BYPASS_SWITCHES:
+            require(len(words) > 4 and words[2] in BYPASS,
+                    f"{CELL}: {words[0]} has no gate on {' or '.join(BYPASS)}")
+            words[2] = BYPASS[words[2]]
+            lines[index] = " ".join(words)
+            held.add(words[0].lower())
         if words and words[0].lower() == DEVICE:
             require(len(words) > 4 and words[2] == NODE,
                     f"{CELL}: {DEVICE} has no gate on {NODE}: '{lines[index]}'")
@@ -32,6 +44,8 @@ def break_loop(text):
             lines[index] = " ".join(words)
             found += 1
     require(found == 1, f"{CELL} holds {found} instances named {DEVICE}, expected 1")
+    missing = sorted(set(BYPASS_SWITCHES) - held) if bypass else []
+    require(not missing, f"{CELL} has no {', '.join(missing)}")
     return "\n".join(lines[:end] + SOURCES + lines[end:]) + "\n"
 
 
@@ -72,10 +86,10 @@ def read_run(path):
     return frequencies, values
 
 
-def run(folder):
+def run(folder, bypass=False):
     header = resistance.environment_path("SIGNOFF_HEADER")
     netlist = resistance.environment_path("SIGNOFF_NETLIST")
-    (folder / "cells_loop.spice").write_text(break_loop(netlist.read_text()))
+    (folder / "cells_loop.spice").write_text(break_loop(netlist.read_text(), bypass))
     resistance.run_deck(DECK, folder, header, folder / "cells_loop.spice")
     frequencies, (va, vb, _) = read_run(folder / "loop_v.txt")
     same, (_, _, ia) = read_run(folder / "loop_i.txt")
@@ -84,11 +98,14 @@ def run(folder):
 
 
 def main(arguments=None):
-    argparse.ArgumentParser(prog="python3 -m bowvane.loop",
-                            description="loop gain and phase margin of m1's bias trim loop, by "
-                                        "voltage and current injection at one break").parse_args(arguments)
+    parser = argparse.ArgumentParser(prog="python3 -m bowvane.loop",
+                                     description="loop gain and phase margin of m1's bias trim "
+                                                 "loop, by voltage and current injection at one break")
+    parser.add_argument("--bypass", action="store_true",
+                        help="with the gate resistors' bypass switches held closed, as in the wake")
+    options = parser.parse_args(arguments)
     try:
-        figures = run(resistance.environment_path("SIGNOFF_DIR"))
+        figures = run(resistance.environment_path("SIGNOFF_DIR"), options.bypass)
     except MeasureError as error:
         print(f"bowvane.loop: error: {error}", file=sys.stderr)
         return 1

@@ -29,9 +29,9 @@ xtail tail IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
 * diode, 1 um fingers like its copies, short for a fast pb
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
-* equal to xmpb, a base current into g1r under its least need, the trim adds the rest
-xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
-+ ad=2.32 as=2.61 pd=20.64 ps=23.22
+* 12/16 of xmpb, a base current into g1r, so the trim stays above 2.6 uA over mismatch at ff, -40 C
+xmp1 g1r pb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=12
++ ad=1.74 as=2.03 pd=15.48 ps=18.06
 * equal to xmpb, sets m5 to 2.0 mA at tt
 xmp5 VBN pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
@@ -108,10 +108,10 @@ xloadmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
 * equal to xloadmirror
 xloadtrim trim mirror VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22
-* adds 5 to 35 uA to g1r over corners, wide for a trim near the mirror's level
-xtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12
-+ ad=6.96 as=8.12 pd=51.48 ps=60.06
-* 0.8 pF, the dominant pole: 61 to 74 degrees of margin, 38 or more while the bypass is on
+* adds 3 to 40 uA to g1r over corners; wide, so its low vsg keeps xinputsense saturated at sf_cold
+xtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24
++ ad=13.92 as=15.08 pd=102.96 ps=111.54
+* 0.8 pF, the dominant pole
 xtrimcap trim VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * replicas
@@ -202,8 +202,10 @@ xmn10 enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * bypass of r2 and dummies
 * 4 um for ss, 1.62 V, -40 C where vgs - vt is small
-xms1 g1r en G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xms1 g1r en byp1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit of rb, a zero with c1 that keeps the trim loop damped while the bypass is closed
+xrbyp byp1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * half of xms1, takes its charge on g1
 xmd1a G1 enb G1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

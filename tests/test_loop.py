@@ -99,3 +99,18 @@ def test_command_without_a_run_folder_fails():
     result = subprocess.run([sys.executable, "-m", "bowvane.loop"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and "is not set" in result.stderr and result.stdout == ""
+
+
+def test_bypass_holds_the_switches_closed_and_their_dummies_open():
+    netlist = (".subckt bowvane_bias VDD VSS G1\n"
+               "xtrim g1r trim VDD VDD pfet\n"
+               "xms1 g1r en byp1 VSS nfet\nxmd1a G1 enb G1 VSS nfet\nxmd1b g1r enb g1r VSS nfet\n"
+               "xms2 VS4 en G2 VSS nfet\nxmd2a G2 enb G2 VSS nfet\nxmd2b VS4 enb VS4 VSS nfet\n"
+               "xmn9 en x2 VSS VSS nfet\n.ends\n")
+    lines = loop.break_loop(netlist, bypass=True).splitlines()
+    assert "xms1 g1r VDD byp1 VSS nfet" in lines and "xms2 VS4 VDD G2 VSS nfet" in lines
+    assert "xmd1a G1 VSS G1 VSS nfet" in lines and "xmd2b VS4 VSS VS4 VSS nfet" in lines
+    assert "xmn9 en x2 VSS VSS nfet" in lines
+    assert "xms1 g1r en byp1 VSS nfet" in loop.break_loop(netlist).splitlines()
+    with pytest.raises(MeasureError, match="has no xmd2b"):
+        loop.break_loop(netlist.replace("xmd2b VS4 enb VS4 VSS nfet\n", ""), bypass=True)
