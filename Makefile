@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG = signoff/bowvane.toml
 CONFIGS = signoff/bowvane_rf.toml signoff/bowvane.toml
 CROSSINGS = crossings/bowvane_crossings.toml
-CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low,ff_rc_high
+CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low,ff_rc_high,fs_cold
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 by hand and with small-signal nodal models, and no circuit was simulated (rows 1 to 8). The first cut
 was then read as netlists and run at crossings, and the plan's sections on bias over process skew,
 linearity and layout were reviewed by hand and from the recorded S-parameters (rows 9 to 15). Rows 16
-to 18 were found while building the first cut. Each row gives the failing case, its severity, the fix
-and the test or run that covers it.
+to 18 were found while building the first cut. Rows 19 to 25 come from the same kind of review of
+the trim loop that replaced M1's fixed mirror, by a reviewer who had no part in it and who ran
+the benches and small decks of their own at the corners, the crossings and over mismatch. Each row
+gives the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -78,18 +80,20 @@ and the test or run that covers it.
        20 mismatch samples fell below 10 dB. At fs, 1.98 V, 85 C, res and cap low it was 116 mV and
        the supply current 10.9 mA.
      - high
-     - Corner sf_cold added to the locked rows. The pair's devices are now all one w = 1 instance,
-       because the kit shifts a device's threshold at a corner by its total width, so a w = 4,
-       nf = 4 K unit and a w = 1 unit drifted apart at the skewed corners. See Reference pair
-       at skewed corners.
+     - Corner sf_cold added to the locked rows. The pair's devices are now separate 5 um fingers
+       of M1, because the kit shifts a device's threshold at a corner by the instance's total
+       width, and M1's bias is trimmed at M1's own drain voltage. See Reference pair at skewed
+       corners. At sf_cold the voltage across RB went from 41 to 58 mV and S21 on the schematic
+       from 16.4 to 21.4 dB, and over 20 samples on the extracted core the least S21 went from
+       13.9 to 15.5 dB. At fs, 1.98 V, 85 C it went from 116 to 91 mV.
      - every row at sf_cold; row s21_mismatch_sf_cold; the sp bench prints vrb_mv, vds_unit,
        vds_k, vpg and idd_ma at every corner and crossing
    * - 10
      - With the cascode gates on ng, each pair unit's VDS is the difference of two gate-source
        voltages at one current, below VDSsat in strong and weak inversion alike.
      - medium
-     - The cascode gates sit on their own node, I Rc above ng, where Rc is two RB units in
-       parallel, so the margin tracks the overdrive.
+     - The cascode gates sit on their own node vc, one gate-source voltage above pg less the
+       drop of two RB units, so the pair's VDS grows with the supply.
      - vds_unit and vds_k printed by the sp bench at every corner and crossing
    * - 11
      - Neither configuration accepts a netlist with added ideal resistors as the extraction, so
@@ -147,3 +151,49 @@ and the test or run that covers it.
      - medium
      - A project row runs S21 over 20 fixed-seed mismatch samples at ss_hot.
      - row s21_mismatch_ss_hot
+   * - 19
+     - While the bypass switches are closed in the wake, g1r carries C1 and M1's gate, and the
+       trim loop's margin fell to 35.7 to 38.9 degrees. G1 overshot by 15% and the supply current
+       peaked at 12.8 mA at ff.
+     - medium
+     - One RB unit in series with the bypass switch adds a zero with C1. The margin is 57.8 to
+       62.3 degrees with the switches held closed. The wake at ss grows from 0.38 to 0.51 us.
+     - row trim_loop_margin_bypass at every corner; wake row
+   * - 20
+     - At ff, -40 C, 1.98 V, res high the trim needed only 2.2 uA and fell to zero in one
+       mismatch sample, which opens the loop.
+     - low
+     - The base current into g1r is cut from 16/16 to 12/16 of the mirror's unit.
+     - row trim_loop_margin; s11_ff_cold
+   * - 21
+     - At sf_cold the amplifier's sense input had 42 mV of saturation margin and left
+       saturation in 2 of 20 samples, with the loop's gain spread from 15 to 42 dB.
+     - low
+     - xtrim doubled to 96 um, which lowers its gate drive and lifts the amplifier's output.
+     - row trim_loop_margin at sf_cold
+   * - 22
+     - The amplifier's tail runs below saturation at ff, 1.62 V, 85 C (31% low), and the loop
+       still has 45 dB of gain there.
+     - low
+     - None. The input common-mode range can't serve this case and row 21 together.
+     - the crossing run at ff_low
+   * - 23
+     - At ss and 1.62 V the R2 bypass switch has 31 to 63 kohm of on-resistance, so G1 does not
+       charge in tens of ns there as the plan says. The wake passes because R2 (C1 + Ct) is
+       about 75 ns.
+     - low
+     - None. The wake row holds at ss with 0.49 us to spare.
+     - wake and wake_mismatch rows at ss
+   * - 24
+     - M1's current follows one 5 um sense finger and the reference, so over 20 samples at
+       sf_cold it spreads from 1.67 to 2.50 mA, as with a plain mirror.
+     - low
+     - None. S21 holds at 15.5 dB or more over those samples.
+     - row s21_mismatch_sf_cold
+   * - 25
+     - The reference and bias draw 0.44 mA at tt against the 0.2 mA line of the budget, so the
+       supply current is 6.7 mA against 6.5 mA.
+     - low
+     - The budget's line is raised. The whole stays far below the 13 mA limit and the 8 mA
+       ceiling of the plan.
+     - idd row

@@ -26,3 +26,13 @@ one cost a wrong or missing figure once.
    * - a 6 dB pad reads 9 dB of noise figure
      - the load resistor's own noise
      - the noise and nfmin benches load RFOUT with a noiseless 50 ohm
+   * - a hand-run deck of the macro draws 9.96 mA at tt where the bench gives 6.71 mA
+     - without ``ngbehavior=hsa`` the kit's devices with ``nf`` come out wrong
+     - decks run by hand get signoff's ``.spiceinit``, which sets it
+   * - a corner moves a w = 4, nf = 4 device and a w = 1 device of one density differently
+     - the kit scales a corner's threshold shift by the instance's total width
+     - matched devices are separate instances of one size
+   * - the sf corner gives the fast NMOS and the slow PMOS
+     - the kit's own naming of its parameter sets
+     - the slow NMOS against the fast PMOS at low supply and -40 C is run as the crossing
+       fs_cold; listed in signoff/pending as sf_corner_label
