@@ -827,10 +827,11 @@ def run(options):
     header = Path(options.header).resolve()
     if not header.is_file():
         raise SimulationError(f"{header}: missing corner header")
-    if options.netlist:
-        netlists = [Path(options.netlist).resolve()]
-    else:
-        netlists = [CIRCUITS / f"{cell}.spice" for cell in LEAF_CELLS]
+    # leaves that the given netlist lacks, the drawn core among them, come from their schematics
+    netlists = [Path(options.netlist).resolve()] if options.netlist else []
+    given = "\n".join(path.read_text().lower() for path in netlists if path.is_file())
+    netlists += [CIRCUITS / f"{cell}.spice" for cell in LEAF_CELLS
+                 if not re.search(rf"^\.subckt\s+{cell}\s", given, re.M)]
     folder = Path(options.folder or tempfile.mkdtemp(prefix="sizing")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else header_vdd(header)
