@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -111,8 +110,7 @@ def main(arguments=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    times = os.times()
-    print(f"bench_cpu_s = {times.user + times.system + times.children_user + times.children_system:.6g}")
+    print(f"bench_cpu_s = {resistance.cpu_seconds():.6g}")
     return 0
 
 

@@ -182,6 +182,11 @@ def run_deck(deck, folder, header, netlist):
             + ("; ".join(errors[:3]) or "see run.log"))
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def environment_path(name):
     value = os.environ.get(name)
     require(value, f"{name} is not set")
@@ -222,8 +227,7 @@ def main(arguments=None):
         print(f"{name} = {value:.9g}")
     print(f"rgate_calc_ohm = {gate_ohm:.6g}")
     print(f"rsource_calc_ohm = {source_ohm:.6g}")
-    times = os.times()
-    print(f"bench_cpu_s = {times.user + times.system + times.children_user + times.children_system:.6g}")
+    print(f"bench_cpu_s = {cpu_seconds():.6g}")
     return 0
 
 

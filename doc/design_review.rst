@@ -182,7 +182,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
        charge in tens of ns there as the plan says. The wake passes because R2 (C1 + Ct) is
        about 75 ns.
      - low
-     - None. The wake row holds at ss with 0.49 us to spare.
+     - None. The wake rows hold at ss with 0.47 us to spare over mismatch.
      - wake and wake_mismatch rows at ss
    * - 24
      - M1's current follows one 5 um sense finger and the reference, so over 20 samples at

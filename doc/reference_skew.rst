@@ -70,5 +70,12 @@ M1 sits at 1.42 V there, and a pair unit that is a diode through its cascode can
 about VGS - 0.1 V. Holding the pair at M1's drain voltage would need an amplifier-loaded pair, an
 architecture change that was not made. The s11_ff_cold row holds it at -13.1 dB.
 
+The aim of S21 within 3 dB of tt at every corner is met but for ss, where it is missed by 0.1 dB.
+On the core's schematic (sp bench through signoff sim with --schematic, commit 9b0c336) S21 is
+23.63 dB at tt, 20.53 dB at ss, 21.37 dB at ss_hot, 24.16 dB at ff and 20.80 dB at sf_cold. With
+the core extracted it is 21.15 dB at tt and 17.72 dB at ss (3.4 dB below). At ss the PMOS load M3
+and the sink M5 follow plain mirrors whose replicas sit at other drain voltages, and gm1 times RB
+is 5.7% low.
+
 The figures of the first cut and the first mend come from the sp bench through signoff sim on
 the core's schematic; the trimmed column and the table from runs on the extracted core.
