@@ -6,7 +6,7 @@ CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all install check test signoff size sp nf wake idd pd startup function crossings model datasheet layout layout-png clean
+.PHONY: all install check test signoff size sp nf wake idd pd startup function crossings model linearity datasheet layout layout-png clean
 
 all: install signoff
 
@@ -22,8 +22,10 @@ test:
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# m1 and m2 from tt, m3 from ss
 size:
-	$(SIM) rezin --corner $(CORNER)
+	$(SIM) rezin --corner tt,ss --samples 0 --out build/size
+	$(PYTHON) -m bowvane.sizing table build/size
 
 sp: layout
 	$(SIM) sp --corner $(CORNER)
@@ -47,9 +49,14 @@ crossings: layout
 	signoff sim $(CROSSINGS) sp noise wake pd startup function --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings/run 2>&1 | tee build/crossings/crossings.log
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+model: layout
+	mkdir -p build/model
+	openvaf model/bowvane_core.va -o build/model/bowvane_core.osdi
+	$(SIM) model --corner $(CORNER) --samples 0
+
+# from the last sign-off run and the last linearity run
+datasheet:
+	$(PYTHON) -m bowvane.datasheet
 
 layout:
 	rm -rf build/layout

@@ -12,9 +12,9 @@ vdrive vdrive 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdrive vdrive pd sky130_fd_sc_hd__inv_1
 
-* source resistor at 290 K, reactances noiseless
+* source noiseless, its 290 K noise added in the noise factor, as in the noise bench
 vsource source 0 dc 0 ac 1
-rsource source nr {rs} temp=16.85
+rsource source nr {rs} noisy=0
 lsource nr nx {lx}
 csource nx rfin {cx}
 * dc path for the operating point, noiseless so that it takes nothing from the figure

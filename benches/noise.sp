@@ -7,9 +7,10 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
-* source resistor at 290 K whatever the corner's temperature
+* the source is noiseless and its 290 K noise is added in the noise factor, because this
+* ngspice takes a resistor's temp as 27 K above the value given
 vsource source 0 dc 0 ac 1
-rsource source rfin 50 temp=16.85
+rsource source rfin 50 noisy=0
 cpadin rfin 0 150f
 xdut vdd 0 pd rfin rfout bowvane
 cpadout rfout 0 150f
@@ -23,5 +24,10 @@ set wr_vecnames
 noise v(rfout) vsource lin 9 2.40g 2.48g
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
+
+* datasheet sweep, written apart so that the figure still comes from noise.txt alone
+noise v(rfout) vsource lin 46 2.0g 2.9g
+setplot noise3
+wrdata noise_wide.txt inoise_spectrum onoise_spectrum
 .endc
 .end

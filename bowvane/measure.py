@@ -175,16 +175,16 @@ def mu_min(network, span=SPAN):
 
 
 def noise_factor(inoise, rs):
-    return np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * np.asarray(rs))
+    # inoise is the amplifier's own noise referred to a noiseless source
+    inoise = np.asarray(inoise)
+    require(np.all(inoise > 0), "input noise density not positive: the source must be noiseless, the circuit not")
+    return 1 + inoise ** 2 / (4 * BOLTZMANN * T0 * np.asarray(rs))
 
 
 def noise_figure_db(frequencies, inoise, rs=Z0, frequency=CENTER_FREQUENCY):
     require(rs > 0, f"source resistance {rs:g} ohm is not positive")
     require(np.all(np.diff(frequencies) > 0), "noise frequencies not strictly increasing")
-    require(np.all(inoise >= 0), "negative input noise density")
-    factor = value_at(frequencies, inoise ** 2, frequency) / (4 * BOLTZMANN * T0 * rs)
-    # below the source's own noise means device noise came out negative or the source is not at 290 K
-    require(factor >= 1 - 1e-6, f"noise factor {factor:.6g} is below 1 at {frequency:g} Hz")
+    factor = noise_factor(value_at(frequencies, np.asarray(inoise) ** 2, frequency) ** 0.5, rs)
     return float(db10(factor))
 
 

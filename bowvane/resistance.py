@@ -150,6 +150,27 @@ def insert_resistors(text, gate_ohm, source_ohm):
     return "\n".join(lines[:end] + added + lines[end:]) + "\n", fingers
 
 
+def sense_terminals(text, cell, senses):
+    # each (element, net, source) moves the element's terminal on net to a node of its own,
+    # joined back by a zero-volt source whose current flows into that terminal
+    lines = joined(text)
+    start, end = subckt_span(lines, cell)
+    added = []
+    for element, net, source in senses:
+        index = next((index for index in range(start + 1, end)
+                      if lines[index].lower().split()[:1] == [element.lower()]), None)
+        require(index is not None, f"{cell} has no {element}")
+        words = lines[index].split()
+        nodes = [position for position, word in enumerate(words[1:], 1) if "=" not in word][:-1]
+        terminal = next((position for position in nodes if words[position].lower() == net.lower()),
+                        None)
+        require(terminal is not None, f"{cell}: {element} has no terminal on {net}")
+        words[terminal] = f"{net}_{source}"
+        lines[index] = " ".join(words)
+        added.append(f"{source} {net} {net}_{source} 0")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def deck_body(deck):
     # the deck as signoff would run it: its title first, its own includes from the project
     lines = Path(deck).read_text().splitlines()
@@ -184,6 +205,12 @@ def run_deck(deck, folder, header, netlist):
 def cpu_seconds():
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.9g}")
+    print(f"bench_cpu_s = {cpu_seconds():.6g}")
 
 
 def environment_path(name):
@@ -222,11 +249,7 @@ def main(arguments=None):
     print(f"{options.kind}: extraction plus calculated resistance of m1 "
           f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)",
           file=sys.stderr)
-    for name, value in figures:
-        print(f"{name} = {value:.9g}")
-    print(f"rgate_calc_ohm = {gate_ohm:.6g}")
-    print(f"rsource_calc_ohm = {source_ohm:.6g}")
-    print(f"bench_cpu_s = {cpu_seconds():.6g}")
+    print_figures([*figures, ("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm)])
     return 0
 
 

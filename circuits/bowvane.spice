@@ -7,8 +7,8 @@ xbias VDD VSS PD IREF G1 G2 VS4 VBP VBN bowvane_bias
 xrf VDD VSS PD RFINC G1 TANK G2 VS4 VBP VBN RFOUT bowvane_rf
 
 * gate coil, q = 10 at 2.44 GHz as series loss
-lg RFIN lgm 6.6n
-rlg lgm RFINC 10.12
+lg RFIN lgm 7.6n
+rlg lgm RFINC 11.65
 
 * tank coil to the supply, q = 10 at 2.44 GHz
 l2 TANK l2m 4n

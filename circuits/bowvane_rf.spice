@@ -10,7 +10,8 @@ xc1c G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc1d G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input device
-* ct near 0.4 pF sets re[zin] near 40 ohm at the admittance peak; 10 uA/um
+* the 3 mA budget at the 10 uA/um of the bias's replica finger. re[zin] is 26 ohm at tt, under
+* the 40 ohm that matches 50 ohm through lg's loss, which would take 32 fingers at 1.6 mA
 xm1 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98
 
@@ -26,7 +27,8 @@ xcc G2 d1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 8 uA/um keeps vgs2 low for the follower's headroom
 xm2 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 + ad=23.2 as=24.65 pd=169.28 ps=179.86
-* long and wide for low vsd,sat at ss and 1.62 V
+* headroom alone asks 80 um at ss (vsd,sat 0.23 V in 0.24 V). 160 um holds vsd,sat at 0.17 V
+* against vd2's mismatch spread, though 80 um gave 0.2 to 0.45 dB more s21 at every corner
 xm3 d2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32
 + ad=23.2 as=24.65 pd=169.28 ps=179.86
 * holds the follower off in power-down, since d2 has no other path

@@ -109,7 +109,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        gate's capacitance moves it lower. The crossing ff, -40 C, 1.98 V would miss -7 dB.
      - medium
      - Lg chosen against the extracted gate capacitance, 6.6 nH in place of 8 nH, which puts
-       the least S11 at 2.44 GHz at tt with the core extracted.
+       the least S11 at 2.44 GHz at tt with the core extracted. Lg was later raised to 7.6 nH
+       for the noise match, keeping 2.8 dB of margin on s11_ff_cold.
      - s11 row at every corner on the extracted core; row s11_ff_cold
    * - 13
      - The plan's port list of the drawn core had no PD, so the switch that holds M2's drain low

@@ -36,3 +36,13 @@ one cost a wrong or missing figure once.
      - the kit's own naming of its parameter sets
      - the slow NMOS against the fast PMOS at low supply and -40 C is run as the crossing
        fs_cold; listed in signoff/pending as sf_corner_label
+   * - the noise and nfmin benches read a noise factor 0.093 above the amplifier's at every corner
+     - this ngspice takes a resistor's instance ``temp`` as 27 K above the value given: a source
+       resistor with ``temp=16.85`` makes the noise of 317 K whatever the circuit's temperature
+     - the source resistor is noiseless and the noise factor is 1 plus the amplifier's own input
+       noise over that of 50 ohm at 290 K; NF at tt fell from 2.66 to 2.44 dB (noise bench,
+       extracted + R, Lg 6.6 nH)
+   * - the Verilog-A model's S21 came out 2.4 dB above the fitted network's
+     - OpenVAF drops one of two contributions written as ``c * ddt(V(x))`` on the same voltage, so
+       the capacitance of g2 to VSS had no effect beside m2's transcapacitance
+     - every capacitance in the model is written as ``ddt(c * V(...))``

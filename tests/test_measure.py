@@ -64,11 +64,12 @@ def test_pad_loss_and_stability(pad_run):
 
 def test_noise_figure_source_resistance():
     frequencies = np.array([2.4e9, 2.5e9])
-    inoise = np.full(2, math.sqrt(2 * 4 * BOLTZMANN * T0 * 200.0))
+    # the amplifier's own noise equal to that of a 200 ohm source at 290 K
+    inoise = np.full(2, math.sqrt(4 * BOLTZMANN * T0 * 200.0))
     assert measure.noise_figure_db(frequencies, inoise, 200.0) == pytest.approx(10 * math.log10(2), abs=1e-6)
-    assert measure.noise_figure_db(frequencies, inoise, 100.0) == pytest.approx(10 * math.log10(4), abs=1e-6)
-    with pytest.raises(MeasureError, match="below 1"):
-        measure.noise_figure_db(frequencies, inoise, 400.0 * 1.01)
+    assert measure.noise_figure_db(frequencies, inoise, 100.0) == pytest.approx(10 * math.log10(3), abs=1e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.noise_figure_db(frequencies, np.zeros(2), 200.0)
 
 
 def test_asymmetric_two_port_and_its_flip():
@@ -261,7 +262,7 @@ def noise_grid(fmin_db=1.5, rn=20.0, zopt=30 + 20j):
     impedances = np.array(impedances)
     admittance, optimum = 1 / impedances, 1 / zopt
     factor = 10 ** (fmin_db / 10) + rn / admittance.real * np.abs(admittance - optimum) ** 2
-    inoise = np.sqrt(factor * 4 * BOLTZMANN * T0 * impedances.real)
+    inoise = np.sqrt((factor - 1) * 4 * BOLTZMANN * T0 * impedances.real)
     return impedances.real, impedances.imag, inoise, factor
 
 

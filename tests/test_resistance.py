@@ -97,3 +97,21 @@ def test_command_without_a_run_folder_fails(tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr and result.stdout == ""
+
+
+def test_sensed_terminals_move_to_nodes_of_their_own():
+    text = (ROOT / "circuits" / "bowvane_rf.spice").read_text()
+    senses = (("xm1", "G1", "vgate"), ("xm1", "d1", "vdrain"), ("xcc", "d1", "vout"))
+    lines = resistance.joined(resistance.sense_terminals(text, resistance.RF_CELL, senses))
+    devices = {line.split()[0]: line.split() for line in lines if line.strip() and line[0] in "xv"}
+    assert devices["xm1"][1:5] == ["d1_vdrain", "G1_vgate", "VSS", "VSS"]
+    assert devices["xcc"][1:3] == ["G2", "d1_vout"]
+    assert devices["vgate"] == ["vgate", "G1", "G1_vgate", "0"]
+    assert devices["vdrain"] == ["vdrain", "d1", "d1_vdrain", "0"]
+    assert devices["xr1a"][1:3] == ["d1", "TANK"]
+    assert lines.index("vout d1 d1_vout 0") < next(index for index, line in enumerate(lines)
+                                                    if line.startswith(".ends"))
+    with pytest.raises(MeasureError, match="has no xm9"):
+        resistance.sense_terminals(text, resistance.RF_CELL, [("xm9", "d1", "vdrain")])
+    with pytest.raises(MeasureError, match="no terminal on d2"):
+        resistance.sense_terminals(text, resistance.RF_CELL, [("xm1", "d2", "vdrain")])

@@ -18,7 +18,7 @@ xsp p1 p2 pad
 
 * noise with a 50 ohm source and a noiseless 50 ohm load
 vsource source 0 dc 0 ac 1
-rsource source in 50
+rsource source in 50 noisy=0
 xnoise in out pad
 rload out 0 50 noisy=0
 

@@ -1,0 +1,69 @@
+bowvane model blocks: input stage with its real load, gain stage with the follower
+* the macro's blocks without its two coils; the tank coil comes back as the bench's
+* own l2 so that m1 keeps its load, and each run drives one node
+
+vdd vdd 0 {vdd}
+
+* pd held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+xref vdd 0 pd iref bowvane_ref
+xbias vdd 0 pd iref g1 g2 vs4 vbp vbn bowvane_bias
+xrf vdd 0 pd rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+
+* tank coil with a probe of its current
+l2 tank l2m {l2}
+rl2 l2m l2p {rl2}
+vl2 l2p vdd 0
+
+* output pad and port
+cpadout rfout 0 150f
+rload rfout 0 50
+
+* drives
+vin rfin 0 dc 0 ac 1
+itank 0 tank dc 0 ac 0
+igain 0 g2 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vd1 = v(xrf.d1)
+let id1 = i(vl2)
+let idd = -i(vdd)
+echo "vd1 = $&vd1" > blocks_op.txt
+echo "id1 = $&id1" >> blocks_op.txt
+echo "idd = $&idd" >> blocks_op.txt
+
+* input stage from rfin
+ac lin 15 2.30g 2.58g
+let iin = -i(vin)
+let il2 = i(vl2)
+let vd1 = v(xrf.d1)
+let vd2 = v(xrf.d2)
+wrdata blocks_input.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
+
+* input stage from the tank
+alter vin acmag=0
+alter itank acmag=1m
+ac lin 15 2.30g 2.58g
+let iin = -i(vin)
+let il2 = i(vl2)
+let vd1 = v(xrf.d1)
+let vd2 = v(xrf.d2)
+wrdata blocks_tank.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
+
+* gain stage and follower from g2
+alter itank acmag=0
+alter igain acmag=1m
+ac lin 15 2.30g 2.58g
+let iin = -i(vin)
+let il2 = i(vl2)
+let vd1 = v(xrf.d1)
+let vd2 = v(xrf.d2)
+wrdata blocks_gain.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
+.endc
+.end

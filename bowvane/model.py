@@ -1,0 +1,510 @@
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bowvane import measure, resistance
+from bowvane.measure import MeasureError, require
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "bowvane_core.va"
+MACRO = ROOT / "circuits" / "bowvane.spice"
+BENCHES = ROOT / "benches"
+MODULE = "bowvane_core"
+
+# the block deck's output load: 50 ohm and its pad
+LOAD_OHM = 50.0
+PAD = 150e-15
+
+# the block deck's runs and the current that each drives into the tank and into g2
+RUNS = {"input": (0.0, 0.0), "tank": (1e-3, 0.0), "gain": (0.0, 1e-3)}
+NODES = ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "v(rfout)", "iin", "il2")
+
+COMPRESSION_FREQUENCY = 2.44e9
+COMPRESSION_SETTLE = 6e-9
+COMPRESSION_PERIODS = 10
+COMPRESSION_LEVELS = (0.1e-3, 0.2e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.2e-3)
+
+TONES = (2.44e9, 2.45e9)
+TWOTONE_SETTLE = 20e-9
+TWOTONE_WINDOW = 100e-9
+TWOTONE_LEVELS_DBM = (-45.0, -40.0, -35.0)
+
+WAKE_BAND = 0.02
+
+
+def read_coils(path=MACRO):
+    # lg, rlg, l2 and rl2 of the macro, which stay outside the model
+    lines = resistance.joined(Path(path).read_text())
+    start, end = resistance.subckt_span(lines, "bowvane")
+    coils = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() in ("lg", "rlg", "l2", "rl2"):
+            require(len(words) >= 4, f"{path}: '{line}' has no value")
+            coils[words[0].lower()] = (words[1], words[2], spice_value(words[3]))
+    missing = {"lg", "rlg", "l2", "rl2"} - set(coils)
+    require(not missing, f"{path}: bowvane has no {', '.join(sorted(missing))}")
+    return coils
+
+
+def spice_value(token):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", token.lower())
+    require(match, f"'{token}' is not a spice number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def read_run(folder, name):
+    path = folder / f"blocks_{name}.txt"
+    columns = measure.read_table(path, "frequency")
+    missing = [node for node in NODES if node not in columns]
+    require(not missing, f"{path}: no column {', '.join(missing)}")
+    run = {node: np.asarray(columns[node], dtype=complex) for node in NODES}
+    run["w"] = 2 * np.pi * np.real(columns["frequency"])
+    run["itank"], run["igain"] = RUNS[name]
+    return run
+
+
+class Node:
+    # one node's current law over every run and frequency, linear in the unknown elements
+    def __init__(self, name, runs):
+        self.name, self.runs = name, runs
+        self.columns, self.known = {}, [np.zeros_like(run["w"], dtype=complex) for run in runs]
+
+    def unknown(self, element, term):
+        self.columns[element] = [term(run) for run in self.runs]
+
+    def given(self, term):
+        self.known = [known + term(run) for known, run in zip(self.known, self.runs)]
+
+    def solve(self):
+        names = list(self.columns)
+        rows, targets = [], []
+        for index in range(len(self.runs)):
+            block = np.column_stack([self.columns[name][index] for name in names])
+            target = -self.known[index]
+            # each run counts alike, whatever its drive
+            weight = 1.0 / max(np.linalg.norm(block), 1e-30)
+            rows.append(block * weight)
+            targets.append(target * weight)
+        matrix, target = np.vstack(rows), np.concatenate(targets)
+        real = np.vstack([matrix.real, matrix.imag])
+        scale = np.linalg.norm(real, axis=0)
+        require(np.all(scale > 0), f"node {self.name}: an element has no current in any run")
+        solution, *_ = np.linalg.lstsq(real / scale, np.concatenate([target.real, target.imag]), rcond=None)
+        solution /= scale
+        residual = np.linalg.norm(matrix @ solution - target) / max(np.linalg.norm(target), 1e-30)
+        return dict(zip(names, solution)), float(residual)
+
+
+def fit_small_signal(runs, gm2):
+    p, residuals = {}, {}
+
+    def v(node):
+        return lambda run: run[node]
+
+    def jw(term):
+        return lambda run: 1j * run["w"] * term(run)
+
+    def minus(a, b):
+        return lambda run: a(run) - b(run)
+
+    def solve(node):
+        values, residuals[node.name] = node.solve()
+        p.update(values)
+
+    rfin, g1, d1, tank, g2, d2, s4, out = (v(name) for name in
+                                           ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "v(rfout)"))
+
+    # rfin: the drive's current enters c1 and the pad-side plate
+    node = Node("rfin", runs)
+    node.given(lambda run: -run["iin"])
+    node.unknown("c1", jw(minus(rfin, g1)))
+    node.unknown("gin", rfin)
+    node.unknown("cin", jw(rfin))
+    solve(node)
+
+    # g1: c1, m1's gate capacitance and its feedback capacitance to the drain
+    node = Node("g1", runs)
+    node.given(lambda run: p["c1"] * jw(minus(g1, rfin))(run))
+    node.unknown("ggs", g1)
+    node.unknown("cgs", jw(g1))
+    node.unknown("cgd", jw(minus(g1, d1)))
+    solve(node)
+
+    # tank: r1, the tank's own plate, the coil's measured current and the tank run's drive
+    node = Node("tank", runs)
+    node.given(lambda run: run["il2"] - run["itank"])
+    node.unknown("gr1", minus(tank, d1))
+    node.unknown("cr1", jw(minus(tank, d1)))
+    node.unknown("gt", tank)
+    node.unknown("ct", jw(tank))
+    solve(node)
+
+    # d1: m1's drain current, cgd, r1 and cc to the gain stage
+    node = Node("d1", runs)
+    node.given(lambda run: p["cgd"] * jw(minus(d1, g1))(run)
+               + p["gr1"] * (run["vd1"] - run["v(tank)"]) + p["cr1"] * jw(minus(d1, tank))(run))
+    node.unknown("gm1", g1)
+    node.unknown("cm1", jw(g1))
+    node.unknown("gd1", d1)
+    node.unknown("cd1", jw(d1))
+    node.unknown("cc", jw(minus(d1, g2)))
+    solve(node)
+
+    # rfout: co carries the bench's load current
+    node = Node("rfout", runs)
+    node.given(lambda run: run["v(rfout)"] * (1 / LOAD_OHM + 1j * run["w"] * PAD))
+    node.unknown("co", jw(minus(out, s4)))
+    solve(node)
+
+    # g2: cc, m2's gate and its feedback capacitance, and the gain run's drive
+    node = Node("g2", runs)
+    node.given(lambda run: p["cc"] * jw(minus(g2, d1))(run) - run["igain"])
+    node.unknown("gg2", g2)
+    node.unknown("cg2", jw(g2))
+    node.unknown("cgd2", jw(minus(g2, d2)))
+    solve(node)
+
+    # s4: the follower's current and its gate current, its sink and co
+    follower = minus(d2, s4)
+    node = Node("s4", runs)
+    node.given(lambda run: p["co"] * jw(minus(s4, out))(run))
+    node.unknown("gm4", lambda run: -follower(run))
+    node.unknown("cm4", jw(lambda run: -follower(run)))
+    node.unknown("gs4", s4)
+    node.unknown("cs4", jw(s4))
+    solve(node)
+
+    # d2: m2's current into its load and the follower's gate; only ratios are seen at d2,
+    # so m2's own gm from the operating point sets the scale
+    p["gm2"] = gm2
+    node = Node("d2", runs)
+    node.given(lambda run: gm2 * run["v(g2)"] + p["cgd2"] * jw(minus(d2, g2))(run))
+    node.unknown("cm2", jw(g2))
+    node.unknown("gd2", d2)
+    node.unknown("cd2", jw(d2))
+    solve(node)
+    return p, residuals
+
+
+def macro_wrapper(parameters, path=MACRO):
+    # the macro's own netlist with its three blocks replaced by the fitted model
+    lines = resistance.joined(Path(path).read_text())
+    start, end = resistance.subckt_span(lines, "bowvane")
+    body, core = [], None
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() == "xrf":
+            core = words
+        if words and words[0][0].lower() == "x":
+            continue
+        body.append(line)
+    require(core is not None and len(core) == 13, f"{path}: bowvane has no xrf with eleven nodes")
+    vdd, vss, pd, rfin, _, tank, _, _, _, _, rfout = core[1:12]
+    card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return "\n".join([f".model bowvane_fit {MODULE} {card}",
+                      lines[start],
+                      f"ncore {vdd} {vss} {pd} {rfin} {tank} {rfout} bowvane_fit",
+                      *body, lines[end]]) + "\n"
+
+
+def without_macro(deck, folder):
+    # a transistor bench run on the model: its own copy of the macro goes, as signoff drops a deck's cells
+    lines = Path(deck).read_text().splitlines()
+    kept = [line for line in lines
+            if not re.match(r"\s*\.include\s+\S*circuits/bowvane\.spice\s*$", line, re.I)]
+    copy = folder / f"model_{Path(deck).name}"
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
+
+
+def compile_model(folder):
+    require(shutil.which("openvaf"), "openvaf is not installed")
+    target = folder / f"{MODULE}.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True,
+                                timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"openvaf did not run: {error}") from None
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    require(result.returncode == 0 and target.is_file(), f"openvaf failed on {SOURCE.name}: see openvaf.log")
+    return target
+
+
+def model_netlist(folder, cells, osdi, parameters):
+    path = folder / "model.spice"
+    path.write_text(Path(cells).read_text() + f"\n.control\npre_osdi {osdi}\n.endc\n" + macro_wrapper(parameters))
+    return path
+
+
+def gain_stage_output(p, w, vg2, ilim):
+    # fundamental of rfout for a tone at g2, with the follower's tanh as its describing function
+    load = 1 / LOAD_OHM + 1j * w * PAD
+    d2 = -(p["gm2"] + 1j * w * (p["cm2"] - p["cgd2"])) * vg2 / (p["gd2"] + 1j * w * (p["cd2"] + p["cgd2"]))
+    beyond = p["gs4"] + 1j * w * p["cs4"] + 1j * w * p["co"] * load / (1j * w * p["co"] + load)
+    swing = abs(d2)
+    for _ in range(200):
+        follower = p["gm4"] * describing(p["gm4"] * swing / ilim) + 1j * w * p["cm4"]
+        u = d2 * beyond / (follower + beyond)
+        if abs(abs(u) - swing) < 1e-12:
+            break
+        swing = 0.5 * (swing + abs(u))
+    s4 = d2 - u
+    return s4 * 1j * w * p["co"] / (1j * w * p["co"] + load)
+
+
+def describing(x):
+    # fundamental of tanh(x sin) over that of x sin
+    if x < 1e-9:
+        return 1.0
+    angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    return float(np.mean(np.tanh(x * np.sin(angle)) * np.sin(angle)) * 2 / x)
+
+
+def compression_point(amplitudes, gains_db):
+    # the drive where the gain has fallen 1 dB from that of the least drive
+    drop = gains_db[0] - np.asarray(gains_db)
+    beyond = np.nonzero(drop >= 1.0)[0]
+    require(beyond.size > 0, f"gain falls only {drop.max():.3g} dB over the sweep, not 1 dB")
+    index = beyond[0]
+    require(index > 0, "the least drive is already 1 dB compressed")
+    return float(np.exp(np.interp(1.0, drop[index - 1:index + 1], np.log(amplitudes[index - 1:index + 1]))))
+
+
+def fit_compression(folder, p, levels=len(COMPRESSION_LEVELS)):
+    t0 = COMPRESSION_SETTLE
+    t1 = t0 + COMPRESSION_PERIODS / COMPRESSION_FREQUENCY
+    drive, gain = [], []
+    for number in range(levels):
+        path = folder / f"compression_{number}"
+        columns = measure.read_table(path, "time")
+        t, vg2, vout = (measure.real_column(columns, name, path) for name in ("time", "vg2", "vout"))
+        g2 = measure.tone_phasor(t, vg2, t0, t1, COMPRESSION_FREQUENCY)
+        out = measure.tone_phasor(t, vout, t0, t1, COMPRESSION_FREQUENCY)
+        drive.append(abs(g2))
+        gain.append(float(measure.db20(out / g2)))
+    drive = np.array(drive)
+    require(np.all(np.diff(drive) > 0), "g2's swing does not grow with the drive")
+    measured = compression_point(drive, gain)
+
+    # the tanh's 1 dB point scales with ilim, since the rest of the model is linear
+    w = 2 * np.pi * COMPRESSION_FREQUENCY
+    trial = 1e-3
+    sweep = np.geomspace(1e-4, 10, 161)
+    modelled = [float(measure.db20(gain_stage_output(p, w, amplitude, trial) / amplitude)) for amplitude in sweep]
+    reference = compression_point(sweep, modelled)
+    return trial * measured / reference, measured, drive, gain
+
+
+def fit_noise(folder):
+    # fmin, rn and yopt at rfin, then the correlated pair of sources that gives them
+    path = folder / "model_noise.txt"
+    columns = measure.read_table(path)
+    rs, xs, inoise = (measure.real_column(columns, name, path) for name in ("rs", "xs", "inoise"))
+    fit = measure.lane_fit(rs, xs, measure.noise_factor(inoise, rs))
+    yopt = 1 / fit["zopt"]
+    gcor = (fit["fmin"] - 1) / (2 * fit["rn"]) - yopt.real
+    gu = fit["rn"] * (yopt.real ** 2 - gcor ** 2)
+    require(gu >= 0, f"noise fit needs a negative uncorrelated current ({gu:.3g} S)")
+    w = 2 * np.pi * measure.CENTER_FREQUENCY
+    return {"rn": fit["rn"], "gu": gu, "gcor": gcor, "ccor": -yopt.imag / w}, fit
+
+
+def fit_wake(folder):
+    path = folder / "model_wake.txt"
+    columns = measure.read_table(path, "time")
+    t, idd, g1, pd = (measure.real_column(columns, name, path) for name in ("time", "idd", "g1", "pd"))
+    settle = measure.settling_time(t, idd, g1, pd, WAKE_BAND)
+    asleep = float(idd[0])
+    awake = measure.final_value(t, idd)
+    require(awake > asleep, "the supply current does not rise after pd falls")
+    # a first-order wake enters the band after tau ln((awake - asleep) / (band awake))
+    return {"ipd": asleep, "tau_wake": settle / math.log((awake - asleep) / (WAKE_BAND * awake))}, settle
+
+
+def tone_phasors(t, x, t0, t1, frequencies):
+    inside = np.nonzero((t >= t0) & (t <= t1))[0]
+    require(inside.size > 8 * len(frequencies), f"{inside.size} points in {t0:g} to {t1:g} s are too few")
+    time, value = t[inside], x[inside]
+    for frequency in frequencies:
+        periods = (t1 - t0) * frequency
+        require(abs(periods - round(periods)) < 1e-6, f"the window holds {periods:.6f} periods of {frequency:g} Hz")
+    basis = [np.ones_like(time)]
+    for frequency in frequencies:
+        basis += [np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)]
+    basis = np.array(basis).T
+    weight = np.sqrt(np.gradient(time))
+    fit, *_ = np.linalg.lstsq(basis * weight[:, None], value * weight, rcond=None)
+    return [complex(fit[1 + 2 * index] - 1j * fit[2 + 2 * index]) for index in range(len(frequencies))]
+
+
+def power_dbm(amplitude, ohm=LOAD_OHM):
+    return float(measure.db10(abs(amplitude) ** 2 / (2 * ohm) / 1e-3))
+
+
+def two_tone_iip3(folder, levels=len(TWOTONE_LEVELS_DBM)):
+    low, high = TONES
+    products = (low, high, 2 * low - high, 2 * high - low)
+    t0, t1 = TWOTONE_SETTLE, TWOTONE_SETTLE + TWOTONE_WINDOW
+    inputs, fundamentals, intermods = [], [], []
+    for number in range(levels):
+        path = folder / f"twotone_{number}"
+        columns = measure.read_table(path, "time")
+        t, vout, vsrc = (measure.real_column(columns, name, path) for name in ("time", "vout", "vsrc"))
+        source = tone_phasors(t, vsrc, t0, t1, TONES)
+        out = tone_phasors(t, vout, t0, t1, products)
+        inputs.append(min(measure.available_power_dbm(tone) for tone in source))
+        fundamentals.append(min(power_dbm(tone) for tone in out[:2]))
+        intermods.append(max(power_dbm(tone) for tone in out[2:]))
+    inputs, fundamentals, intermods = (np.array(values) for values in (inputs, fundamentals, intermods))
+    slope = float(np.polyfit(inputs, intermods, 1)[0])
+    iip3 = inputs + (fundamentals - intermods) / 2
+    return float(iip3[0]), slope
+
+
+def gain_fingers(netlist_text):
+    # m2's devices in the core: gate G2, drain d2
+    lines = resistance.joined(netlist_text)
+    start, end = resistance.subckt_span(lines, resistance.RF_CELL)
+    names = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) >= 6 and words[0][0].lower() == "x" and words[5] == resistance.NFET \
+                and words[2] == "G2" and "d2" in (words[1], words[3]):
+            names.append(words[0].lower())
+    require(names, f"{resistance.RF_CELL} has no {resistance.NFET} with gate G2 and drain d2")
+    return names
+
+
+def operating_deck(folder, names):
+    # the block deck's circuit with an operating point that sums m2's gm
+    text = (BENCHES / "model_blocks.sp").read_text()
+    circuit = text[:text.index(".control")]
+    terms = " + ".join(f"@m.xrf.{name}.m{resistance.NFET}[gm]" for name in names)
+    control = ["* generated by bowvane/model.py from benches/model_blocks.sp", ".control", "set num_threads=1", "op",
+               f"let gm2 = {terms}", 'echo "gm2 = $&gm2" > blocks_gm.txt', ".endc", ".end"]
+    path = folder / "model_operating.sp"
+    path.write_text(circuit + "\n".join(control) + "\n")
+    return path
+
+
+def transistor_s21(folder, header, cells):
+    resistance.run_deck(BENCHES / "sp.sp", folder, header, cells)
+    return measure.read_network(folder / "sp.s2p")
+
+
+def s21_error_db(model, transistors, band=measure.BAND):
+    frequencies = [frequency for frequency in model.f if band[0] * (1 - 1e-9) <= frequency <= band[1] * (1 + 1e-9)]
+    require(len(frequencies) >= 2, "the model's sweep has fewer than 2 points in the band")
+    errors = [abs(measure.value_at(model.f, measure.db20(model.s[:, 1, 0]), frequency)
+                  - measure.value_at(transistors.f, measure.db20(transistors.s[:, 1, 0]), frequency))
+              for frequency in frequencies]
+    return measure.worst(errors, "max")
+
+
+UNITS = {"c": "F", "g": "S", "i": "A", "r": "ohm", "v": "V", "t": "s"}
+BLOCKS = {"input": ("c1", "gin", "cin", "ggs", "cgs", "cgd", "gm1", "cm1", "gd1", "cd1", "gr1", "cr1", "gt", "ct",
+                    "cc", "vd1"),
+          "gain": ("gg2", "cg2", "cgd2", "gm2", "cm2", "gd2", "cd2"),
+          "follower": ("gm4", "cm4", "gs4", "cs4", "co", "ilim"),
+          "noise": ("rn", "gu", "gcor", "ccor"),
+          "wake": ("idd", "id1", "ipd", "tau_wake")}
+
+
+def write_parameters(folder, parameters):
+    lines = ["name,value,unit,block"]
+    for block, names in BLOCKS.items():
+        for name in names:
+            unit = "ohm" if name == "rn" else UNITS[name[0]]
+            lines.append(f"{name},{parameters[name]:.9g},{unit},{block}")
+    (folder / "model_parameters.csv").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, header, netlist):
+    gate_ohm, source_ohm = resistance.input_device_resistance(
+        resistance.read_geometry(), *resistance.read_kit_resistance(resistance.kit_tech()))
+    edited, _ = resistance.insert_resistors(netlist.read_text(), gate_ohm, source_ohm)
+    cells = folder / "cells_calc.spice"
+    cells.write_text(edited)
+    coils = read_coils()
+    blocks = folder / "blocks.spice"
+    blocks.write_text(edited + f"\n.param l2={coils['l2'][2]:.9g} rl2={coils['rl2'][2]:.9g}\n")
+
+    # the blocks on transistors
+    resistance.run_deck(operating_deck(folder, gain_fingers(edited)), folder, header, blocks)
+    gm2 = measure.read_values(folder / "blocks_gm.txt")["gm2"]
+    for deck in ("model_blocks.sp", "model_noise.sp", "model_compression.sp", "model_wake.sp"):
+        resistance.run_deck(BENCHES / deck, folder, header, blocks)
+
+    # the fit
+    parameters, residuals = fit_small_signal([read_run(folder, name) for name in RUNS], gm2)
+    operating = measure.read_values(folder / "blocks_op.txt")
+    parameters.update(vd1=operating["vd1"], id1=-operating["id1"], idd=operating["idd"])
+    noise, noise_fit = fit_noise(folder)
+    parameters.update(noise)
+    parameters["ilim"], compression_g2, _, _ = fit_compression(folder, parameters)
+    wake, settle = fit_wake(folder)
+    parameters.update(wake)
+    write_parameters(folder, parameters)
+
+    # the model against the whole circuit on transistors
+    macro = model_netlist(folder, cells, compile_model(folder), parameters)
+    resistance.run_deck(BENCHES / "model_sp.sp", folder, header, macro)
+    resistance.run_deck(BENCHES / "model_twotone.sp", folder, header, macro)
+    resistance.run_deck(without_macro(BENCHES / "noise.sp", folder), folder, header, macro)
+    model_network = measure.read_network(folder / "model_sp.s2p")
+    transistors = transistor_s21(folder, header, cells)
+    iip3, slope = two_tone_iip3(folder)
+    noise_path = folder / "noise.txt"
+    noise_columns = measure.read_table(noise_path, "frequency")
+    model_nf = measure.noise_figure_db(measure.real_column(noise_columns, "frequency", noise_path),
+                                       measure.real_column(noise_columns, "inoise_spectrum", noise_path))
+    figures = [("s21_error_db", s21_error_db(model_network, transistors)),
+               ("iip3_dbm", iip3),
+               ("im3_slope", slope),
+               ("model_s21_db", measure.s21_db(model_network)),
+               ("transistor_s21_db", measure.s21_db(transistors)),
+               ("model_s11_max_db", measure.s11_max_db(model_network)),
+               ("model_nf_db", model_nf),
+               ("blocks_nfmin_db", float(measure.db10(noise_fit["fmin"]))),
+               ("compression_g2_mv", compression_g2 * 1e3),
+               ("wake_blocks_us", settle * 1e6),
+               ("worst_residual", measure.worst(residuals.values(), "max"))]
+    return figures
+
+
+def parse(arguments):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bowvane.model",
+        description="fits the Verilog-A model from block runs in $SIGNOFF_DIR, runs it, and prints its error "
+                    "against the whole circuit on transistors and its two-tone IIP3")
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    parse(arguments)
+    try:
+        folder = resistance.environment_path("SIGNOFF_DIR")
+        header = resistance.environment_path("SIGNOFF_HEADER")
+        netlist = resistance.environment_path("SIGNOFF_NETLIST")
+        figures = run(folder, header, netlist)
+    except MeasureError as error:
+        print(f"bowvane.model: error: {error}", file=sys.stderr)
+        return 1
+    print("model: fitted from block runs on the extraction plus m1's calculated resistance", file=sys.stderr)
+    for name, value in figures:
+        require(math.isfinite(value), f"{name} is {value}")
+        print(f"{name} = {value:.9g}")
+    print(f"bench_cpu_s = {resistance.cpu_seconds():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
