@@ -1,3 +1,5 @@
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 CORNER ?= tt
 CONFIG = signoff/bowvane.toml
 CONFIGS = signoff/bowvane_rf.toml signoff/bowvane.toml
@@ -15,8 +17,9 @@ install:
 
 check: install test signoff
 
+# numpy's blas would take every core
 test:
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any fail fails the target
 signoff: layout
@@ -53,6 +56,15 @@ model: layout
 	mkdir -p build/model
 	openvaf model/bowvane_core.va -o build/model/bowvane_core.osdi
 	$(SIM) model --corner $(CORNER) --samples 0
+
+# two tones and a compression sweep on the whole circuit, outside ci
+linearity: layout
+	mkdir -p build/linearity
+	signoff sim linearity/bowvane_linearity.toml twotone compression --corner tt,ff,sf_cold,ss \
+		--samples 0 -j 4 --out build/linearity/run > build/linearity/linearity.log 2>&1 \
+		|| { cat build/linearity/linearity.log; exit 1; }
+	cat build/linearity/linearity.log
+	$(PYTHON) -m bowvane.linearity summary build/linearity/run build/linearity/linearity.csv
 
 # from the last sign-off run and the last linearity run
 datasheet:

@@ -28,6 +28,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 LINEARITY_HEADER = ["corner", "bench", "figure", "value", "unit", "netlist", "run"]
 PARAMETERS_HEADER = ["name", "value", "unit", "block"]
 IIP3 = "iip3_dbm"
+LINEARITY_SHOWN = [("gain_db", "Gain (dB)"), ("iip3_dbm", "IIP3 (dBm)"), ("im3_slope", "IM3 slope"),
+                   ("oip3_dbm", "OIP3 (dBm)"), ("p1db_dbm", "Input P1dB (dBm)"), ("op1db_dbm", "Output P1dB (dBm)")]
 
 PLOT_SPAN = (2.0e9, 2.9e9)
 WAKE_WINDOW_US = (-0.1, 1.5)
@@ -111,22 +113,26 @@ def specs_of(config, path):
 
 # sign-off run
 
-def read_values(path):
+def read_rows(path, header):
+    # the csv's rows after its header, each with its line number, none empty or short
     path = Path(path)
-    text = measure.read_text(path)
-    rows = list(csv.reader(io.StringIO(text)))
-    require(rows[0] == VALUES_HEADER,
-            f"{shown(path)}: header is {','.join(rows[0])}, expected {','.join(VALUES_HEADER)}")
+    rows = list(csv.reader(io.StringIO(measure.read_text(path))))
+    require(rows[0] == header, f"{shown(path)}: header is {','.join(rows[0])}, expected {','.join(header)}")
+    numbered = [(line, row) for line, row in enumerate(rows[1:], start=2) if row]
+    for line, row in numbered:
+        require(len(row) == len(header), f"{shown(path)}:{line}: {len(row)} fields, expected {len(header)}")
+    require(numbered, f"{shown(path)}: header but no rows")
+    return path, numbered
+
+
+def read_values(path):
+    path, rows = read_rows(path, VALUES_HEADER)
     values = []
-    for line, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        require(len(row) == len(VALUES_HEADER), f"{shown(path)}:{line}: {len(row)} fields, expected 5")
+    for line, row in rows:
         name, where, value, unit, _ = row
         require(name and where, f"{shown(path)}:{line}: empty row or where")
         values.append({"row": name, "where": where, "unit": unit,
                        "value": measure.parse_number(value, f"{shown(path)}:{line}")})
-    require(values, f"{shown(path)}: header but no rows")
     return values
 
 
@@ -306,22 +312,14 @@ def results_section(run, specs, corners, values, status):
 
 
 def read_linearity(path):
-    path = Path(path)
-    text = measure.read_text(path)
-    rows = list(csv.reader(io.StringIO(text)))
-    require(rows[0] == LINEARITY_HEADER,
-            f"{shown(path)}: header is {','.join(rows[0])}, expected {','.join(LINEARITY_HEADER)}")
+    path, rows = read_rows(path, LINEARITY_HEADER)
     entries = []
-    for line, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        require(len(row) == len(LINEARITY_HEADER), f"{shown(path)}:{line}: {len(row)} fields, expected 7")
+    for line, row in rows:
         entry = dict(zip(LINEARITY_HEADER, row))
         require(all(entry[key] for key in ("corner", "bench", "figure", "netlist", "run")),
                 f"{shown(path)}:{line}: an empty field")
         entry["value"] = measure.parse_number(entry["value"], f"{shown(path)}:{line}")
         entries.append(entry)
-    require(entries, f"{shown(path)}: header but no rows")
     return entries
 
 
@@ -332,11 +330,20 @@ def linearity_section(path, run, values):
     model = [entry for entry in values if entry["row"] == "model_iip3" and entry["where"] == "tt"]
     require(model, f"{shown(Path(run) / 'spec' / 'values.csv')}: no model_iip3 at tt")
     lines = ["## Linearity", "",
-             f"IIP3 and input 1 dB compression on the transistors come from {shown(path)}, and each figure "
-             "names the run that made it.", ""]
-    lines += table(["Figure", "Corner", "Value", "Unit", "Bench", "Netlist", "Run"],
-                   [(entry["figure"], entry["corner"], number(entry["value"]), entry["unit"], entry["bench"],
-                     entry["netlist"], entry["run"]) for entry in entries])
+             f"IIP3 and input 1 dB compression on the transistors come from {shown(path)}. Each corner's "
+             "figures name the runs that made them, and a figure that the file lacks is left blank.", ""]
+    corners = list(dict.fromkeys(entry["corner"] for entry in entries))
+    rows = []
+    for corner in corners:
+        # the first entry of a figure wins, so the two-tone bench's gain is shown
+        found = {}
+        for entry in entries:
+            if entry["corner"] == corner:
+                found.setdefault(entry["figure"], entry)
+        runs = sorted({entry["run"] for entry in found.values()})
+        rows.append((corner, *(number(found[name]["value"]) if name in found else "" for name, _ in LINEARITY_SHOWN),
+                     found[next(iter(found))]["netlist"], ", ".join(runs)))
+    lines += table(["Corner", *(title for _, title in LINEARITY_SHOWN), "Netlist", "Runs"], rows)
     lines += ["", "The model's IIP3 at tt stands beside the transistors' below.", ""]
     rows = [("transistors", number(entry["value"]), entry["unit"], entry["netlist"], entry["run"])
             for entry in transistors]
@@ -346,19 +353,12 @@ def linearity_section(path, run, values):
 
 
 def read_parameters(path):
-    path = Path(path)
-    rows = list(csv.reader(io.StringIO(measure.read_text(path))))
-    require(rows[0] == PARAMETERS_HEADER,
-            f"{shown(path)}: header is {','.join(rows[0])}, expected {','.join(PARAMETERS_HEADER)}")
+    path, rows = read_rows(path, PARAMETERS_HEADER)
     parameters = {}
-    for line, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        require(len(row) == len(PARAMETERS_HEADER), f"{shown(path)}:{line}: {len(row)} fields, expected 4")
+    for line, row in rows:
         name, value, unit, block = row
         require(name and name not in parameters, f"{shown(path)}:{line}: name empty or repeated")
         parameters[name] = (measure.parse_number(value, f"{shown(path)}:{line}"), unit, block)
-    require(parameters, f"{shown(path)}: header but no rows")
     return parameters
 
 
@@ -381,11 +381,13 @@ def model_section(run, corners):
 
 # plots
 
-def plot_bytes(figure):
+def plot_bytes(pyplot, figure):
+    figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
     data = buffer.getvalue()
     require(len(data) < PLOT_BYTES, f"plot of {len(data)} bytes exceeds {PLOT_BYTES}")
+    pyplot.close(figure)
     return data
 
 
@@ -415,9 +417,7 @@ def sparameter_plot(pyplot, run, corners):
         axes.set_ylabel(name)
     top.legend(fontsize=8)
     bottom.set_xlabel("frequency (GHz)")
-    figure.tight_layout()
-    data = plot_bytes(figure)
-    pyplot.close(figure)
+    data = plot_bytes(pyplot, figure)
     return data
 
 
@@ -435,9 +435,7 @@ def noise_plot(pyplot, run, corners):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("NF (dB), 50 ohm source")
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    data = plot_bytes(figure)
-    pyplot.close(figure)
+    data = plot_bytes(pyplot, figure)
     return data
 
 
@@ -476,9 +474,7 @@ def wake_plot(pyplot, run, corners):
         axes.set_ylabel(name)
     top.legend(fontsize=8)
     bottom.set_xlabel("time after PD falls (us)")
-    figure.tight_layout()
-    data = plot_bytes(figure)
-    pyplot.close(figure)
+    data = plot_bytes(pyplot, figure)
     return data, sequences
 
 

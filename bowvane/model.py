@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bowvane import measure, resistance
+from bowvane import linearity, measure, resistance
 from bowvane.measure import MeasureError, require
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,11 +29,6 @@ COMPRESSION_FREQUENCY = 2.44e9
 COMPRESSION_SETTLE = 6e-9
 COMPRESSION_PERIODS = 10
 COMPRESSION_LEVELS = (0.1e-3, 0.2e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.2e-3)
-
-TONES = (2.44e9, 2.45e9)
-TWOTONE_SETTLE = 20e-9
-TWOTONE_WINDOW = 100e-9
-TWOTONE_LEVELS_DBM = (-45.0, -40.0, -35.0)
 
 WAKE_BAND = 0.02
 
@@ -220,7 +215,7 @@ def without_macro(deck, folder):
     lines = Path(deck).read_text().splitlines()
     kept = [line for line in lines
             if not re.match(r"\s*\.include\s+\S*circuits/bowvane\.spice\s*$", line, re.I)]
-    copy = folder / f"model_{Path(deck).name}"
+    copy = folder / f"{Path(deck).stem}_on_model.sp"
     copy.write_text("\n".join(kept) + "\n")
     return copy
 
@@ -329,46 +324,6 @@ def fit_wake(folder):
     return {"ipd": asleep, "tau_wake": settle / math.log((awake - asleep) / (WAKE_BAND * awake))}, settle
 
 
-def tone_phasors(t, x, t0, t1, frequencies):
-    inside = np.nonzero((t >= t0) & (t <= t1))[0]
-    require(inside.size > 8 * len(frequencies), f"{inside.size} points in {t0:g} to {t1:g} s are too few")
-    time, value = t[inside], x[inside]
-    for frequency in frequencies:
-        periods = (t1 - t0) * frequency
-        require(abs(periods - round(periods)) < 1e-6, f"the window holds {periods:.6f} periods of {frequency:g} Hz")
-    basis = [np.ones_like(time)]
-    for frequency in frequencies:
-        basis += [np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)]
-    basis = np.array(basis).T
-    weight = np.sqrt(np.gradient(time))
-    fit, *_ = np.linalg.lstsq(basis * weight[:, None], value * weight, rcond=None)
-    return [complex(fit[1 + 2 * index] - 1j * fit[2 + 2 * index]) for index in range(len(frequencies))]
-
-
-def power_dbm(amplitude, ohm=LOAD_OHM):
-    return float(measure.db10(abs(amplitude) ** 2 / (2 * ohm) / 1e-3))
-
-
-def two_tone_iip3(folder, levels=len(TWOTONE_LEVELS_DBM)):
-    low, high = TONES
-    products = (low, high, 2 * low - high, 2 * high - low)
-    t0, t1 = TWOTONE_SETTLE, TWOTONE_SETTLE + TWOTONE_WINDOW
-    inputs, fundamentals, intermods = [], [], []
-    for number in range(levels):
-        path = folder / f"twotone_{number}"
-        columns = measure.read_table(path, "time")
-        t, vout, vsrc = (measure.real_column(columns, name, path) for name in ("time", "vout", "vsrc"))
-        source = tone_phasors(t, vsrc, t0, t1, TONES)
-        out = tone_phasors(t, vout, t0, t1, products)
-        inputs.append(min(measure.available_power_dbm(tone) for tone in source))
-        fundamentals.append(min(power_dbm(tone) for tone in out[:2]))
-        intermods.append(max(power_dbm(tone) for tone in out[2:]))
-    inputs, fundamentals, intermods = (np.array(values) for values in (inputs, fundamentals, intermods))
-    slope = float(np.polyfit(inputs, intermods, 1)[0])
-    iip3 = inputs + (fundamentals - intermods) / 2
-    return float(iip3[0]), slope
-
-
 def gain_fingers(netlist_text):
     # m2's devices in the core: gate G2, drain d2
     lines = resistance.joined(netlist_text)
@@ -457,18 +412,18 @@ def run(folder, header, netlist):
     # the model against the whole circuit on transistors
     macro = model_netlist(folder, cells, compile_model(folder), parameters)
     resistance.run_deck(BENCHES / "model_sp.sp", folder, header, macro)
-    resistance.run_deck(BENCHES / "model_twotone.sp", folder, header, macro)
+    resistance.run_deck(without_macro(BENCHES / "twotone.sp", folder), folder, header, macro)
     resistance.run_deck(without_macro(BENCHES / "noise.sp", folder), folder, header, macro)
     model_network = measure.read_network(folder / "model_sp.s2p")
     transistors = transistor_s21(folder, header, cells)
-    iip3, slope = two_tone_iip3(folder)
+    two_tone = dict(linearity.twotone_figures(linearity.twotone_levels(folder)))
     noise_path = folder / "noise.txt"
     noise_columns = measure.read_table(noise_path, "frequency")
     model_nf = measure.noise_figure_db(measure.real_column(noise_columns, "frequency", noise_path),
                                        measure.real_column(noise_columns, "inoise_spectrum", noise_path))
     figures = [("s21_error_db", s21_error_db(model_network, transistors)),
-               ("iip3_dbm", iip3),
-               ("im3_slope", slope),
+               ("iip3_dbm", two_tone["iip3_dbm"]),
+               ("im3_slope", two_tone["im3_slope"]),
                ("model_s21_db", measure.s21_db(model_network)),
                ("transistor_s21_db", measure.s21_db(transistors)),
                ("model_s11_max_db", measure.s11_max_db(model_network)),

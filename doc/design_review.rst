@@ -26,7 +26,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - high
      - R1, a res_high_po in series with L2, makes the drain load resistive below f0. Damping at the
        gate was rejected because it costs over 1 dB of NF.
-     - stability row at every corner; ``make size`` prints re_rfin_min_ohm and mu_min_model
+     - stability row at every corner; ``make size`` prints the least Re[Z] at RFIN
    * - 2
      - With the gate and the load of M2 both set by diode replicas, M2's drain settles below what the
        follower and its sink need at ss, 1.62 V, -40 C, and S21 collapses.
@@ -39,7 +39,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
        L2 and R1, M2's Miller conductance), overstates Re[Zin] by up to 90% and makes M1 too wide.
      - medium
      - The sizing script computes the gate admittance from the complex drain admittance and
-       prints Qf and Ceff with Ceff from the drain susceptance.
+       prints Qf and Ceff with Ceff from the drain susceptance. Its run on the present core shows
+       the drain load's conductance at 2.3 times its susceptance, because R1 dominates, so the
+       lossless formula is 2.2 times too high at tt (57.8 against 26.1 ohm).
      - rezin row at tt
    * - 4
      - The stage budgets added to 12 dB, gm follows RB in every stage, and the slow, hot, res-high

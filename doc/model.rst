@@ -95,9 +95,10 @@ that the model's 1 dB compression of G2 to RFOUT, by the describing function of 
 the drive where the transistors' gain has fallen 1 dB. The 2% settling of the transistors' supply
 current and M1's gate sets tau_wake.
 
-The bench then simulates the model in the macro through the sp deck of the model, the two-tone deck
-(2.44 and 2.45 GHz, -45, -40 and -35 dBm a tone) and the noise bench, and compares the model's S21
-with that of the whole circuit on transistors from benches/sp.sp. It prints s21_error_db, the worst
+The bench then simulates the model in the macro through the sp deck of the model, the noise bench
+and the two-tone bench of ``make linearity`` (2.435 and 2.445 GHz, -60 to -48 dBm a tone), whose
+IIP3 it reads with the same code as the transistors', and compares the model's S21 with that of the
+whole circuit on transistors from benches/sp.sp. It prints s21_error_db, the worst
 difference over 2.40 to 2.48 GHz, and iip3_dbm, with the model's S21, S11 and NF, the blocks'
 NFmin, the IM3 slope and the worst relative residual of the node fits. It writes the parameters to
 model_parameters.csv in its run folder. `make model` builds the OSDI file under build/model and runs

@@ -116,33 +116,6 @@ def test_compression_point():
         model.compression_point(amplitudes[:5], gains[:5])
 
 
-def write_two_tone(folder, number, vsrc, a1, a3):
-    t = np.arange(0, model.TWOTONE_SETTLE + model.TWOTONE_WINDOW + 1e-12, 10e-12)
-    low, high = model.TONES
-    source = vsrc * (np.sin(2 * np.pi * low * t) + np.sin(2 * np.pi * high * t))
-    # a matched input: half the open-circuit voltage reaches the amplifier
-    x = source / 2
-    out = a1 * x + a3 * x ** 3
-    lines = [" time vout vsrc"] + [f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(t, out, source)]
-    (folder / f"twotone_{number}").write_text("\n".join(lines) + "\n")
-
-
-def test_two_tone_iip3_of_a_cubic(tmp_path):
-    a1, a3 = 10.0, -40.0
-    for number, level in enumerate((1e-3, 2e-3, 4e-3)):
-        write_two_tone(tmp_path, number, level, a1, a3)
-    iip3, slope = model.two_tone_iip3(tmp_path)
-    amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
-    assert iip3 == pytest.approx(10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3), abs=0.05)
-    assert slope == pytest.approx(3.0, abs=0.02)
-
-
-def test_two_tone_needs_its_files(tmp_path):
-    write_two_tone(tmp_path, 0, 1e-3, 10.0, -40.0)
-    with pytest.raises(MeasureError, match="missing"):
-        model.two_tone_iip3(tmp_path)
-
-
 def test_wake_time_constant_of_an_exponential(tmp_path):
     t = np.linspace(0, 2e-6, 2001)
     start, tau, asleep, awake = 100e-9, 120e-9, 0.3e-6, 6.8e-3
