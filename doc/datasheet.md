@@ -49,7 +49,7 @@ Each figure comes from the folder spec/BENCH/WHERE of the sign-off run named in 
 | rezin | at most 20 % | 0.1161 |  |  |  |  | 0.1161 (tt) | schematic | met |
 | model_s21 | at most 0.5 dB | 0.04829 | 0.04773 | 0.04471 | 0.05533 | 0.04232 | 0.05533 (ff) | model | met |
 | nf_gap (stretch) | at most 0.3 dB | 0.2694 |  |  |  |  | 0.2694 (tt) | extracted + R | met |
-| model_iip3 (stretch) | at least -10 dBm | -23.81 | -24 | -22.18 | -25.05 | -25.02 | -25.05 (ff) | model | missed |
+| model_iip3 (stretch) | at least -10 dBm | -23.56 | -23.75 | -21.99 | -24.78 | -24.77 | -24.78 (ff) | model | missed |
 | s21_mismatch_ss_hot | at least 10 dB |  |  | 16.79 |  |  | 16.79 (ss_hot sample 18) | extracted + R | met |
 | s21_mismatch_sf_cold | at least 10 dB |  |  |  |  | 15.28 | 15.28 (sf_cold sample 18) | extracted + R | met |
 | s11_ff_cold | at most -7 dB |  |  |  | -9.761 |  | -9.761 (ff temp=-40) | extracted + R | met |
@@ -96,7 +96,7 @@ The model's IIP3 at tt stands beside the transistors' below.
 | Source | IIP3 | Unit | Netlist | Run |
 |---|---|---|---|---|
 | transistors | -24.08 | dBm | extracted + R | build/linearity/run/spec/twotone/tt |
-| model | -23.81 | dBm | model | build/signoff/bowvane/spec/model/tt |
+| model | -23.56 | dBm | model | build/signoff/bowvane/spec/model/tt |
 
 ## Model parameters
 
