@@ -228,11 +228,8 @@ def simulate(kind):
     header = resistance.environment_path("SIGNOFF_HEADER")
     netlist = resistance.environment_path("SIGNOFF_NETLIST")
     (folder / FIGURES_FILE).unlink(missing_ok=True)
-    gate_ohm, source_ohm = resistance.input_device_resistance(
-        resistance.read_geometry(), *resistance.read_kit_resistance(resistance.kit_tech()))
-    edited, fingers = resistance.insert_resistors(netlist.read_text(), gate_ohm, source_ohm)
-    (folder / "cells_calc.spice").write_text(edited)
-    resistance.run_deck(ROOT / DECKS[kind], folder, header, folder / "cells_calc.spice")
+    cells, fingers, gate_ohm, source_ohm = resistance.calculated_cells(folder, netlist)
+    resistance.run_deck(ROOT / DECKS[kind], folder, header, cells)
     figures = analyse(kind, folder)
     print(f"{kind}: extraction plus calculated resistance of m1 "
           f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)", file=sys.stderr)

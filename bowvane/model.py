@@ -28,7 +28,8 @@ NODES = ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "v(rfou
 COMPRESSION_FREQUENCY = 2.44e9
 COMPRESSION_SETTLE = 6e-9
 COMPRESSION_PERIODS = 10
-COMPRESSION_LEVELS = (0.1e-3, 0.2e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.2e-3)
+# the compression deck's levels, 0.1 to 1.5 mA in steps of 1.4
+COMPRESSION_LEVELS = 9
 
 WAKE_BAND = 0.02
 
@@ -273,7 +274,7 @@ def compression_point(amplitudes, gains_db):
     return float(np.exp(np.interp(1.0, drop[index - 1:index + 1], np.log(amplitudes[index - 1:index + 1]))))
 
 
-def fit_compression(folder, p, levels=len(COMPRESSION_LEVELS)):
+def fit_compression(folder, p, levels=COMPRESSION_LEVELS):
     t0 = COMPRESSION_SETTLE
     t1 = t0 + COMPRESSION_PERIODS / COMPRESSION_FREQUENCY
     drive, gain = [], []
@@ -383,11 +384,8 @@ def write_parameters(folder, parameters):
 
 
 def run(folder, header, netlist):
-    gate_ohm, source_ohm = resistance.input_device_resistance(
-        resistance.read_geometry(), *resistance.read_kit_resistance(resistance.kit_tech()))
-    edited, _ = resistance.insert_resistors(netlist.read_text(), gate_ohm, source_ohm)
-    cells = folder / "cells_calc.spice"
-    cells.write_text(edited)
+    cells, _, _, _ = resistance.calculated_cells(folder, netlist)
+    edited = cells.read_text()
     coils = read_coils()
     blocks = folder / "blocks.spice"
     blocks.write_text(edited + f"\n.param l2={coils['l2'][2]:.9g} rl2={coils['rl2'][2]:.9g}\n")
@@ -432,6 +430,8 @@ def run(folder, header, netlist):
                ("compression_g2_mv", compression_g2 * 1e3),
                ("wake_blocks_us", settle * 1e6),
                ("worst_residual", measure.worst(residuals.values(), "max"))]
+    for name, value in figures:
+        require(math.isfinite(value), f"{name} is {value}")
     return figures
 
 
@@ -454,10 +454,7 @@ def main(arguments=None):
         print(f"bowvane.model: error: {error}", file=sys.stderr)
         return 1
     print("model: fitted from block runs on the extraction plus m1's calculated resistance", file=sys.stderr)
-    for name, value in figures:
-        require(math.isfinite(value), f"{name} is {value}")
-        print(f"{name} = {value:.9g}")
-    print(f"bench_cpu_s = {resistance.cpu_seconds():.6g}")
+    resistance.print_figures(figures)
     return 0
 
 

@@ -171,6 +171,15 @@ def sense_terminals(text, cell, senses):
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
+def calculated_cells(folder, netlist):
+    # signoff's netlist with m1's calculated gate and source resistance, as cells_calc.spice
+    gate_ohm, source_ohm = input_device_resistance(read_geometry(), *read_kit_resistance(kit_tech()))
+    edited, fingers = insert_resistors(Path(netlist).read_text(), gate_ohm, source_ohm)
+    path = Path(folder) / "cells_calc.spice"
+    path.write_text(edited)
+    return path, fingers, gate_ohm, source_ohm
+
+
 def deck_body(deck):
     # the deck as signoff would run it: its title first, its own includes from the project
     lines = Path(deck).read_text().splitlines()
@@ -237,11 +246,8 @@ def main(arguments=None):
         folder = environment_path("SIGNOFF_DIR")
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
-        gate_ohm, source_ohm = input_device_resistance(read_geometry(),
-                                                       *read_kit_resistance(kit_tech()))
-        edited, fingers = insert_resistors(netlist.read_text(), gate_ohm, source_ohm)
-        (folder / "cells_calc.spice").write_text(edited)
-        run_deck(ROOT / options.deck, folder, header, folder / "cells_calc.spice")
+        cells, fingers, gate_ohm, source_ohm = calculated_cells(folder, netlist)
+        run_deck(ROOT / options.deck, folder, header, cells)
         figures = post.run(options)
     except MeasureError as error:
         print(f"bowvane.resistance {options.kind}: error: {error}", file=sys.stderr)

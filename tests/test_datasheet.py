@@ -10,8 +10,24 @@ from bowvane import datasheet
 from bowvane.measure import BOLTZMANN, T0, MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss")
+
+# an extracted core as signoff writes it, numbered devices and wiring capacitors, cut to a few
+# devices with round values, then a schematic leaf
+EXTRACTED = """.subckt bowvane_rf VDD VSS PD RFIN G1 TANK G2 VS4 VBP VBN RFOUT
+Cw0 G1 RFIN 150f
+Cw1 G1 VSS 50f
+Cw2 G1 d1 6f
+X0 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X2 G1 RFIN sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+.ends
+
+.subckt bowvane_ref VDD VSS PD IREF
+xmpd IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+"""
 
 CONFIG = """
 [[corner]]
@@ -111,9 +127,9 @@ def small_run(base):
             (spec / bench / corner).mkdir(parents=True)
         noise = spec / "noise" / corner
         noise.mkdir(parents=True)
-        shutil.copy(CASES / "datasheet_extracted.spice", spec / "sp" / corner / "cells.spice")
+        (spec / "sp" / corner / "cells.spice").write_text(EXTRACTED)
         (spec / "sp" / corner / "cells_calc.spice").write_text("* core with calculated resistance\n")
-        shutil.copy(CASES / "datasheet_extracted.spice", spec / "wake" / corner / "cells.spice")
+        (spec / "wake" / corner / "cells.spice").write_text(EXTRACTED)
         touchstone(spec / "sp" / corner / "sp.s2p", s21_db)
         noise_record(noise / "noise_wide.txt", factor)
         for number in (1, 2, 3):
@@ -130,14 +146,14 @@ def small_run(base):
 
 
 def test_label_with_and_without_calculated_resistance(tmp_path):
-    shutil.copy(CASES / "datasheet_extracted.spice", tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
     assert datasheet.netlist_label(tmp_path) == "extracted"
     (tmp_path / "cells_calc.spice").write_text("* core with calculated resistance\n")
     assert datasheet.netlist_label(tmp_path) == "extracted + R"
 
 
 def test_label_needs_wiring_capacitors(tmp_path):
-    text = (CASES / "datasheet_extracted.spice").read_text()
+    text = EXTRACTED
     (tmp_path / "cells.spice").write_text("".join(line for line in text.splitlines(keepends=True)
                                                  if not line.startswith("Cw")))
     assert datasheet.netlist_label(tmp_path) == "schematic"
@@ -147,7 +163,7 @@ def test_label_of_the_schematic_core(tmp_path):
     shutil.copy(ROOT / "circuits" / "bowvane_rf.spice", tmp_path / "cells.spice")
     assert datasheet.netlist_label(tmp_path) == "schematic"
     # a netlist without the core, as the sizing bench's, runs the core's schematic
-    text = (CASES / "datasheet_extracted.spice").read_text()
+    text = EXTRACTED
     (tmp_path / "cells.spice").write_text(text[text.index(".subckt bowvane_ref"):])
     assert datasheet.netlist_label(tmp_path) == "schematic"
 
