@@ -7,11 +7,15 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 * the tone behind 50 ohm, set by the control loop
 vsource source 0 sin(0 0 2.44g)
 rsource source rfin 50
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

@@ -8,11 +8,15 @@ vdrive vdrive 0 {vdd}
 vpdin pdin 0 pwl(0 0 100n 0 101n {vdd})
 xpd pdin 0 0 vdrive vdrive pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdrive vdrive gs sky130_fd_sc_hd__inv_1
+
 * 20 mV open-circuit is -30 dBm available from 50 ohm, starting after the wake
 vsource source 0 sin(0 20m 2.44g 1.1u)
 rsource source rfin 50
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

@@ -12,9 +12,13 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 xref vdd 0 pd iref bowvane_ref
-xbias vdd 0 pd iref g1 g2 vs4 vbp vbn bowvane_bias
-xrf vdd 0 pd rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
+xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
 l2 tank l2m {l2}
 rl2 l2m vdd {rl2} noisy=0
 

@@ -12,6 +12,10 @@ vdrive vdrive 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdrive vdrive pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdrive vdrive gs sky130_fd_sc_hd__inv_1
+
 * source noiseless, its 290 K noise added in the noise factor, as in the noise bench
 vsource source 0 dc 0 ac 1
 rsource source nr {rs} noisy=0
@@ -20,7 +24,7 @@ csource nx rfin {cx}
 * dc path for the operating point, noiseless so that it takes nothing from the figure
 rdcpath rfin 0 1g noisy=0
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50 noisy=0
 

@@ -7,12 +7,16 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 * the source is noiseless and its 290 K noise is added in the noise factor, because this
 * ngspice takes a resistor's temp as 27 K above the value given
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 * the load's own noise is no part of the amplifier's figure
 rload rfout 0 50 noisy=0

@@ -7,10 +7,14 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 * 50 ohm ports with 150 fF pads
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50

@@ -8,10 +8,14 @@ vdd vdd 0 pwl(0 0 20u {vdd})
 vpdin pdin 0 pwl(0 0 20u {vdd} 35u {vdd} 35.001u 0 36u 0 36.001u {vdd})
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 rsource source rfin 50
 vsource source 0 0
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

@@ -7,12 +7,16 @@ vdd vdd 0 {vdd}
 vpdin pdin 0 {vdd}
 xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
 * the two tones in series behind 50 ohm, set by the control loop
 vtone1 source middle sin(0 0 2.435g)
 vtone2 middle 0 sin(0 0 2.445g)
 rsource source rfin 50
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

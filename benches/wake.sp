@@ -11,10 +11,14 @@ vpdin pdin 0 pwl(0 0 {tfall} 0 {tfall+1n} {vdd} {tpulse} {vdd} {tpulse+1n} 0
 + {tpulse+wpulse} 0 {tpulse+wpulse+1n} {vdd})
 xpd pdin 0 0 vdrive vdrive pd sky130_fd_sc_hd__inv_1
 
+* gs held low through a kit inverter
+vgsin gsin 0 {vdd}
+xgs gsin 0 0 vdrive vdrive gs sky130_fd_sc_hd__inv_1
+
 rsource source rfin 50
 vsource source 0 0
 cpadin rfin 0 150f
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

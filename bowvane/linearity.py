@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,9 +13,17 @@ from bowvane.measure import MeasureError, require
 
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = measure.Z0
-DECKS = {"twotone": "benches/twotone.sp", "compression": "benches/compression.sp"}
+DECKS = {
+    "twotone": "benches/twotone.sp",
+    "compression": "benches/compression.sp",
+    "compression_0g9": "benches/compression_0g9.sp",
+    "twotone_low": "benches/twotone_low.sp",
+    "compression_sweep_low": "benches/compression_sweep_low.sp",
+}
+MODES = {"twotone": "high", "compression": "high", "compression_0g9": "high",
+         "twotone_low": "low", "compression_sweep_low": "low"}
 FIGURES_FILE = "figures.txt"
-NETLIST_LABEL = "extracted + R"
+CALCULATED_CELLS = "cells_calc.spice"
 
 # products of the two tones up to this order are fitted, so none of them leaks into another
 FIT_ORDER = 5
@@ -25,13 +34,29 @@ SLOPE_TOLERANCE = 0.3
 # the two lowest levels of the sweep must agree this well to count as small-signal
 SMALL_SIGNAL_DB = 0.1
 
+# the compression_low row's two tones, and how near the deck must set them
+ROW_TONES_DBM = (-40.0, -10.0)
+ROW_TONE_TOLERANCE_DB = 0.05
+
+# m1's gate-drain voltage that the datasheet's largest low-gain input keeps to, above vdd
+VGD1_MARGIN_V = 0.2
+
+TWOTONE_UNITS = {"iip3_dbm": "dBm", "iip3_lower_dbm": "dBm", "iip3_upper_dbm": "dBm",
+                 "oip3_dbm": "dBm", "im3_slope": "", "fundamental_slope": "", "gain_db": "dB",
+                 "tone_min_dbm": "dBm", "tone_max_dbm": "dBm"}
+COMPRESSION_UNITS = {"p1db_dbm": "dBm", "op1db_dbm": "dBm", "gain_db": "dB",
+                     "gain_max_db": "dB", "tone_max_dbm": "dBm"}
 UNITS = {
-    "twotone": {"iip3_dbm": "dBm", "iip3_lower_dbm": "dBm", "iip3_upper_dbm": "dBm",
-                "oip3_dbm": "dBm", "im3_slope": "", "fundamental_slope": "", "gain_db": "dB",
-                "tone_min_dbm": "dBm", "tone_max_dbm": "dBm"},
-    "compression": {"p1db_dbm": "dBm", "op1db_dbm": "dBm", "gain_db": "dB",
-                    "gain_max_db": "dB", "tone_max_dbm": "dBm"},
+    "twotone": TWOTONE_UNITS,
+    "compression": COMPRESSION_UNITS,
+    "compression_0g9": COMPRESSION_UNITS,
+    "twotone_low": TWOTONE_UNITS,
+    "compression_sweep_low": {"gain_db": "dB", "gain_drop_db": "dB", "tone_max_dbm": "dBm",
+                              "vg1_peak": "V", "vgd1_peak": "V", "vgd1_limit": "V",
+                              "vgd1_limit_tone_dbm": "dBm"},
 }
+SUMMARY_HEADER = ["corner", "mode", "bench", "figure", "value", "unit", "netlist", "run"]
+LEVELS_HEADER = ["corner", "mode", "bench", "tone_dbm", "gain_db", "vg1_peak", "vgd1_peak", "netlist", "run"]
 
 
 def dbm(amplitude, resistance_ohm):
@@ -107,10 +132,10 @@ def read_settings(folder, name, keys):
     return values, int(runs)
 
 
-def read_run(folder, name, index):
+def read_run(folder, name, index, names=("time", "vout", "vsrc")):
     path = folder / f"{name}_{index}.txt"
     columns = measure.read_table(path, "time")
-    return path, [measure.real_column(columns, column, path) for column in ("time", "vout", "vsrc")]
+    return path, [measure.real_column(columns, column, path) for column in names]
 
 
 def line_slope(x, y):
@@ -118,8 +143,8 @@ def line_slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def twotone_levels(folder):
-    settings, runs = read_settings(folder, "twotone", ("first", "second", "t0", "window", "runs"))
+def twotone_levels(folder, name="twotone"):
+    settings, runs = read_settings(folder, name, ("first", "second", "t0", "window", "runs"))
     require(runs >= 3, f"{runs} two-tone levels, need 3")
     first, second = settings["first"], settings["second"]
     require(first != second, "the two tones share one frequency")
@@ -128,7 +153,7 @@ def twotone_levels(folder):
     t0, t1 = settings["t0"], settings["t0"] + settings["window"]
     levels = []
     for index in range(1, runs + 1):
-        path, (t, vout, vsrc) = read_run(folder, "twotone", index)
+        path, (t, vout, vsrc) = read_run(folder, name, index)
         with located(path):
             source = multitone_phasors(t, vsrc, t0, t1, basis, [first, second])
             out = multitone_phasors(t, vout, t0, t1, basis, [first, second, lower, upper])
@@ -175,27 +200,45 @@ def twotone_figures(levels):
     ]
 
 
-def compression_levels(folder):
-    settings, runs = read_settings(folder, "compression", ("frequency", "t0", "periods", "runs"))
-    require(runs >= 3, f"{runs} compression levels, need 3")
+def tone_levels(folder, name, peaks=False, keys=()):
+    # one tone's available power and transducer gain at each level, and with peaks m1's peak gate
+    # voltage and the largest magnitude of its gate-drain voltage, all over the window
+    settings, runs = read_settings(folder, name, ("frequency", "t0", "periods", "runs", *keys))
     frequency, t0 = settings["frequency"], settings["t0"]
     t1 = t0 + settings["periods"] / frequency
+    names = ("time", "vout", "vsrc", "vg1", "vd1") if peaks else ("time", "vout", "vsrc")
     levels = []
     for index in range(1, runs + 1):
-        path, (t, vout, vsrc) = read_run(folder, "compression", index)
+        path, (t, vout, vsrc, *gate) = read_run(folder, name, index, names)
         with located(path):
             out = measure.tone_phasor(t, vout, t0, t1, frequency)
             source = measure.tone_phasor(t, vsrc, t0, t1, frequency)
-            levels.append((available_dbm(source), measure.transducer_gain_db(out, source)))
-    return levels
+            level = {"tone_dbm": available_dbm(source), "gain_db": measure.transducer_gain_db(out, source)}
+            if peaks:
+                vg1, vd1 = gate
+                level["vg1_peak"] = measure.peak(t, vg1, t0, t1)
+                level["vgd1_peak"] = measure.peak(t, np.abs(vg1 - vd1), t0, t1)
+        levels.append(level)
+    return settings, levels
 
 
-def compression_figures(levels):
+def compression_levels(folder, name="compression"):
+    _, levels = tone_levels(folder, name)
+    require(len(levels) >= 3, f"{len(levels)} compression levels, need 3")
+    return [(level["tone_dbm"], level["gain_db"]) for level in levels]
+
+
+def sweep_gains(levels):
     tones = np.array([tone for tone, _ in levels])
     gains = np.array([gain for _, gain in levels])
     require(np.all(np.diff(tones) > 0), "compression levels do not rise")
     require(abs(gains[1] - gains[0]) <= SMALL_SIGNAL_DB,
             f"gain moves {gains[1] - gains[0]:.3g} dB between the two lowest levels, which are not small-signal")
+    return tones, gains
+
+
+def compression_figures(levels):
+    tones, gains = sweep_gains(levels)
     small = gains[0]
     below = np.nonzero(gains <= small - 1)[0]
     require(below.size > 0,
@@ -212,12 +255,70 @@ def compression_figures(levels):
     ]
 
 
+def limit_crossing(tones, peaks, limit):
+    # the input where the peak first passes the limit, between the two levels around it
+    over = np.nonzero(peaks > limit)[0]
+    require(over.size > 0,
+            f"m1's gate-drain voltage stays within {limit:.4g} V up to {tones[-1]:.3g} dBm, the sweep ends short of it")
+    index = over[0]
+    require(index > 0, f"m1's gate-drain voltage is {peaks[0]:.4g} V at the lowest level {tones[0]:.3g} dBm, "
+                       f"above {limit:.4g} V")
+    fraction = (limit - peaks[index - 1]) / (peaks[index] - peaks[index - 1])
+    return float(tones[index - 1] + fraction * (tones[index] - tones[index - 1]))
+
+
+def low_sweep_levels(folder):
+    settings, levels = tone_levels(folder, "compression_sweep_low", peaks=True, keys=("vdd",))
+    require(len(levels) >= 3, f"{len(levels)} compression levels, need 3")
+    require(settings["vdd"] > 0, f"supply {settings['vdd']:g} V is not positive")
+    return settings["vdd"], levels
+
+
+def low_sweep_figures(vdd, levels):
+    tones, gains = sweep_gains([(level["tone_dbm"], level["gain_db"]) for level in levels])
+    limit = vdd + VGD1_MARGIN_V
+    vgd1 = np.array([level["vgd1_peak"] for level in levels])
+    return [
+        ("gain_db", float(gains[0])),
+        ("gain_drop_db", float(gains[0] - gains[-1])),
+        ("tone_max_dbm", float(tones[-1])),
+        ("vg1_peak", levels[-1]["vg1_peak"]),
+        ("vgd1_peak", levels[-1]["vgd1_peak"]),
+        ("vgd1_limit", limit),
+        ("vgd1_limit_tone_dbm", limit_crossing(tones, vgd1, limit)),
+    ]
+
+
+def row_figures(levels):
+    # the compression_low row: the gain at the second tone below that at the first
+    require(len(levels) == len(ROW_TONES_DBM), f"{len(levels)} levels, the row has {len(ROW_TONES_DBM)}")
+    for index, (level, tone) in enumerate(zip(levels, ROW_TONES_DBM), start=1):
+        require(abs(level["tone_dbm"] - tone) <= ROW_TONE_TOLERANCE_DB,
+                f"run {index} drives {level['tone_dbm']:.4g} dBm, the row's tone is {tone:g} dBm")
+    small, large = levels
+    return [
+        ("gain_drop_db", small["gain_db"] - large["gain_db"]),
+        ("gain_small_db", small["gain_db"]),
+        ("gain_large_db", large["gain_db"]),
+        ("tone_small_dbm", small["tone_dbm"]),
+        ("tone_large_dbm", large["tone_dbm"]),
+        ("vg1_peak", large["vg1_peak"]),
+        ("vgd1_peak", large["vgd1_peak"]),
+    ]
+
+
 def analyse(kind, folder):
     folder = Path(folder)
-    if kind == "twotone":
-        figures = twotone_figures(twotone_levels(folder))
+    if kind in ("twotone", "twotone_low"):
+        figures = twotone_figures(twotone_levels(folder, kind))
+    elif kind in ("compression", "compression_0g9"):
+        figures = compression_figures(compression_levels(folder, kind))
+    elif kind == "compression_sweep_low":
+        figures = low_sweep_figures(*low_sweep_levels(folder))
+    elif kind == "compression_low":
+        figures = row_figures(tone_levels(folder, "compression_low", peaks=True)[1])
     else:
-        figures = compression_figures(compression_levels(folder))
+        raise MeasureError(f"no analysis of kind '{kind}'")
     for name, value in figures:
         require(math.isfinite(value), f"{name} is {value}")
     return figures
@@ -231,7 +332,7 @@ def simulate(kind):
     cells, fingers, gate_ohm, source_ohm = resistance.calculated_cells(folder, netlist)
     resistance.run_deck(ROOT / DECKS[kind], folder, header, cells)
     figures = analyse(kind, folder)
-    print(f"{kind}: extraction plus calculated resistance of m1 "
+    print(f"{kind}: {netlist.name} plus calculated resistance of m1 "
           f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)", file=sys.stderr)
     figures += [("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm),
                 ("bench_cpu_s", resistance.cpu_seconds())]
@@ -240,44 +341,80 @@ def simulate(kind):
     print("\n".join(lines))
 
 
-def summary(run, out):
-    # one row for each figure of each corner's run, for the datasheet
-    run, out = Path(run), Path(out)
-    rows = []
+def netlist_label(folder):
+    # the core as the run simulated it: magic's extraction numbers its devices x0, x1 and on,
+    # the schematic names them
+    path = Path(folder) / "cells.spice"
+    lines = resistance.joined(measure.read_text(path))
+    with located(path):
+        start, end = resistance.subckt_span(lines, resistance.RF_CELL)
+    devices = [line.split()[0] for line in lines[start + 1:end] if line[:1].lower() == "x"]
+    require(devices, f"{path}: {resistance.RF_CELL} has no devices")
+    label = "extracted" if all(re.fullmatch(r"x\d+", name, re.I) for name in devices) else "schematic"
+    return f"{label} + R" if (Path(folder) / CALCULATED_CELLS).is_file() else label
+
+
+def write_csv(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def summary(run, out, levels_out):
+    # one row for each figure of each corner's run, and one for each level of the low-gain sweep
+    run, out, levels_out = Path(run), Path(out), Path(levels_out)
+    rows, level_rows = [], []
     corners = {}
     for bench in UNITS:
         bench_folder = run / "spec" / bench
         require(bench_folder.is_dir(), f"{bench_folder}: missing, the {bench} bench did not run")
         corners[bench] = sorted(path.name for path in bench_folder.iterdir() if path.is_dir())
         require(corners[bench], f"{bench_folder}: no corner ran")
-    require(corners["twotone"] == corners["compression"],
-            f"corners differ between benches: {corners['twotone']} against {corners['compression']}")
-    for corner in corners["twotone"]:
+    first = next(iter(UNITS))
+    for bench in UNITS:
+        require(corners[bench] == corners[first],
+                f"corners differ between benches: {bench} ran {corners[bench]}, {first} ran {corners[first]}")
+    for corner in corners[first]:
         for bench, units in UNITS.items():
             folder = run / "spec" / bench / corner
             values = measure.read_values(folder / FIGURES_FILE)
+            netlist = netlist_label(folder)
             for figure, unit in units.items():
                 require(figure in values, f"{folder / FIGURES_FILE}: no '{figure}'")
-                rows.append([corner, bench, figure, f"{values[figure]:.6g}", unit, NETLIST_LABEL, str(folder)])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with out.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "bench", "figure", "value", "unit", "netlist", "run"])
-        writer.writerows(rows)
-    return rows
+                rows.append([corner, MODES[bench], bench, figure, f"{values[figure]:.6g}", unit, netlist, str(folder)])
+            if bench == "compression_sweep_low":
+                for level in low_sweep_levels(folder)[1]:
+                    level_rows.append([corner, MODES[bench], bench,
+                                       *(f"{level[name]:.6g}" for name in ("tone_dbm", "gain_db", "vg1_peak", "vgd1_peak")),
+                                       netlist, str(folder)])
+    write_csv(out, SUMMARY_HEADER, rows)
+    write_csv(levels_out, LEVELS_HEADER, level_rows)
+    return rows, level_rows
+
+
+def post(kind):
+    folder = resistance.environment_path("SIGNOFF_DIR")
+    require(folder.is_dir(), f"SIGNOFF_DIR {folder} is not a folder")
+    for name, value in analyse(kind, folder):
+        print(f"{name} = {value:.9g}")
 
 
 def parse(arguments):
     parser = argparse.ArgumentParser(
         prog="python3 -m bowvane.linearity",
         description="two-tone IIP3 and 1 dB compression of the whole circuit on $SIGNOFF_NETLIST with m1's "
-                    "calculated gate and source resistance, or the table of a finished run")
+                    "calculated gate and source resistance, the compression_low row's figures from its deck's "
+                    "output in $SIGNOFF_DIR, or the tables of a finished run")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    kinds.add_parser("twotone")
-    kinds.add_parser("compression")
+    for kind in DECKS:
+        kinds.add_parser(kind)
+    kinds.add_parser("compression_low")
     table = kinds.add_parser("summary")
     table.add_argument("run", help="the --out folder of signoff sim")
-    table.add_argument("out", help="the csv to write")
+    table.add_argument("out", help="the csv of figures to write")
+    table.add_argument("levels", help="the csv of the low-gain sweep's levels to write")
     return parser.parse_args(arguments)
 
 
@@ -285,8 +422,10 @@ def main(arguments=None):
     options = parse(arguments)
     try:
         if options.kind == "summary":
-            rows = summary(options.run, options.out)
-            print(f"{options.out}: {len(rows)} figures")
+            rows, level_rows = summary(options.run, options.out, options.levels)
+            print(f"{options.out}: {len(rows)} figures; {options.levels}: {len(level_rows)} levels")
+        elif options.kind == "compression_low":
+            post(options.kind)
         else:
             simulate(options.kind)
     except MeasureError as error:

@@ -138,6 +138,10 @@ def s21_db(network, frequency=CENTER_FREQUENCY):
     return value_at(network.f, db20(network.s[:, 1, 0]), frequency)
 
 
+def s12_db(network, frequency=CENTER_FREQUENCY):
+    return value_at(network.f, db20(network.s[:, 0, 1]), frequency)
+
+
 def band_max_db(network, row, column, band=BAND, min_points=2):
     start, stop = band
     frequencies = network.f

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -24,6 +25,23 @@ PAD = 150e-15
 # the block deck's runs and the current that each drives into the tank and into g2
 RUNS = {"input": (0.0, 0.0), "tank": (1e-3, 0.0), "gain": (0.0, 1e-3)}
 NODES = ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "v(rfout)", "iin", "il2")
+
+# the bypass deck's runs in low gain and the current that each drives into the tank and into rfout
+BYPASS_RUNS = {"input": (0.0, 0.0), "tank": (1e-3, 0.0), "output": (0.0, 1e-3)}
+BYPASS_NODES = ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "vba", "vbm", "v(rfout)", "iin",
+                "il2")
+DECKS = {"blocks": (RUNS, NODES, ("itank", "igain")), "bypass": (BYPASS_RUNS, BYPASS_NODES, ("itank", "iout"))}
+
+# the bypass compression deck's levels at rfin, 0.2 to 1.4 V in steps of 0.15
+CHANNEL_LEVELS = 9
+CHANNEL_SETTLE = 2e-9
+CHANNEL_PERIODS = 9
+# m1's off-state thresholds are searched over this span; the drain current's knee is 2 n kT/q
+# with n = 1.3, and the gate charge's is searched
+THRESHOLDS = np.arange(0.0, 1.2, 0.005)
+CHARGE_KNEES = np.geomspace(0.03, 0.4, 15)
+SLOPE_FACTOR = 1.3
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 COMPRESSION_FREQUENCY = 2.44e9
 COMPRESSION_SETTLE = 6e-9
@@ -56,21 +74,22 @@ def spice_value(token):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def read_run(folder, name):
-    path = folder / f"blocks_{name}.txt"
+def read_run(folder, name, deck="blocks"):
+    runs, nodes, drives = DECKS[deck]
+    path = folder / f"{deck}_{name}.txt"
     columns = measure.read_table(path, "frequency")
-    missing = [node for node in NODES if node not in columns]
+    missing = [node for node in nodes if node not in columns]
     require(not missing, f"{path}: no column {', '.join(missing)}")
-    run = {node: np.asarray(columns[node], dtype=complex) for node in NODES}
+    run = {node: np.asarray(columns[node], dtype=complex) for node in nodes}
     run["w"] = 2 * np.pi * np.real(columns["frequency"])
-    run["itank"], run["igain"] = RUNS[name]
+    run.update(zip(drives, runs[name]))
     return run
 
 
 class Node:
     # one node's current law over every run and frequency, linear in the unknown elements
-    def __init__(self, name, runs):
-        self.name, self.runs = name, runs
+    def __init__(self, name, runs, alike=True):
+        self.name, self.runs, self.alike = name, runs, alike
         self.columns, self.known = {}, [np.zeros_like(run["w"], dtype=complex) for run in runs]
 
     def unknown(self, element, term):
@@ -85,8 +104,8 @@ class Node:
         for index in range(len(self.runs)):
             block = np.column_stack([self.columns[name][index] for name in names])
             target = -self.known[index]
-            # each run counts alike, whatever its drive
-            weight = 1.0 / max(np.linalg.norm(block), 1e-30)
+            # each run counts alike, whatever its drive, or else by its currents at the node
+            weight = 1.0 / max(np.linalg.norm(block), 1e-30) if self.alike else 1.0
             rows.append(block * weight)
             targets.append(target * weight)
         matrix, target = np.vstack(rows), np.concatenate(targets)
@@ -99,17 +118,20 @@ class Node:
         return dict(zip(names, solution)), float(residual)
 
 
+def v(node):
+    return lambda run: run[node]
+
+
+def jw(term):
+    return lambda run: 1j * run["w"] * term(run)
+
+
+def minus(a, b):
+    return lambda run: a(run) - b(run)
+
+
 def fit_small_signal(runs, gm2):
     p, residuals = {}, {}
-
-    def v(node):
-        return lambda run: run[node]
-
-    def jw(term):
-        return lambda run: 1j * run["w"] * term(run)
-
-    def minus(a, b):
-        return lambda run: a(run) - b(run)
 
     def solve(node):
         values, residuals[node.name] = node.solve()
@@ -190,6 +212,192 @@ def fit_small_signal(runs, gm2):
     return p, residuals
 
 
+def fit_low_gain(runs, p):
+    # gs high: the off amplifier's elements, then the bypass, with the high-gain fit's passive
+    # elements given. each run counts by its currents at the node, since where a run hardly moves
+    # a node, couplings too small to matter at the ports set it
+    low, residuals = {}, {}
+
+    def solve(node):
+        values, residuals[node.name] = node.solve()
+        low.update(values)
+
+    rfin, g1, d1, tank, g2, d2, s4, ba, bm, out = (v(name) for name in
+                                                   ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)",
+                                                    "vba", "vbm", "v(rfout)"))
+
+    # rfin: c1 and the pad-side plate as in high gain, cb and the change of the port's shunt
+    node = Node("rfin_low", runs, alike=False)
+    node.given(lambda run: p["c1"] * jw(minus(rfin, g1))(run) + p["gin"] * run["v(rfin)"]
+               + p["cin"] * jw(rfin)(run) - run["iin"])
+    node.unknown("cb", jw(minus(rfin, ba)))
+    node.unknown("gbi", rfin)
+    node.unknown("cbi", jw(rfin))
+    solve(node)
+
+    # g1: m1 off, its gate held through r2
+    node = Node("g1_low", runs, alike=False)
+    node.given(lambda run: p["c1"] * jw(minus(g1, rfin))(run))
+    node.unknown("ggs_off", g1)
+    node.unknown("cgs_off", jw(g1))
+    node.unknown("cgd_off", jw(minus(g1, d1)))
+    solve(node)
+
+    # d1: m1 off, r1 and cc as in high gain
+    node = Node("d1_low", runs, alike=False)
+    node.given(lambda run: low["cgd_off"] * jw(minus(d1, g1))(run) + p["gr1"] * (run["vd1"] - run["v(tank)"])
+               + p["cr1"] * jw(minus(d1, tank))(run) + p["cc"] * jw(minus(d1, g2))(run))
+    node.unknown("gd1_off", d1)
+    node.unknown("cd1_off", jw(d1))
+    solve(node)
+
+    # g2: m2 off, its gate pulled to VSS
+    node = Node("g2_low", runs, alike=False)
+    node.given(lambda run: p["cc"] * jw(minus(g2, d1))(run))
+    node.unknown("gg2_off", g2)
+    node.unknown("cg2_off", jw(g2))
+    node.unknown("cgd2_off", jw(minus(g2, d2)))
+    solve(node)
+
+    # s4: the follower and its sink off, co as in high gain
+    node = Node("s4_low", runs, alike=False)
+    node.given(lambda run: p["co"] * jw(minus(s4, out))(run))
+    node.unknown("cgs4_off", jw(minus(s4, d2)))
+    node.unknown("gs4_off", s4)
+    node.unknown("cs4_off", jw(s4))
+    solve(node)
+
+    # d2: m2 and m3 off, d2 held low
+    node = Node("d2_low", runs, alike=False)
+    node.given(lambda run: low["cgd2_off"] * jw(minus(d2, g2))(run) + low["cgs4_off"] * jw(minus(d2, s4))(run))
+    node.unknown("gd2_off", d2)
+    node.unknown("cd2_off", jw(d2))
+    solve(node)
+
+    # ba: cb, the first series switch and the diffusion to VSS
+    node = Node("ba", runs, alike=False)
+    node.given(lambda run: low["cb"] * jw(minus(ba, rfin))(run))
+    node.unknown("gba", ba)
+    node.unknown("cba", jw(ba))
+    node.unknown("gsw1", minus(ba, bm))
+    node.unknown("csw1", jw(minus(ba, bm)))
+    solve(node)
+
+    # bm: the first series switch, the off shunt switch and the second series switch
+    node = Node("bm", runs, alike=False)
+    node.given(lambda run: low["gsw1"] * (run["vbm"] - run["vba"]) + low["csw1"] * jw(minus(bm, ba))(run))
+    node.unknown("gbm", bm)
+    node.unknown("cbm", jw(bm))
+    node.unknown("gsw2", minus(bm, out))
+    node.unknown("csw2", jw(minus(bm, out)))
+    solve(node)
+
+    # rfout: the bench's load and drive, co, the second series switch and the change of the port's shunt
+    node = Node("rfout_low", runs, alike=False)
+    node.given(lambda run: run["v(rfout)"] * (1 / LOAD_OHM + 1j * run["w"] * PAD) - run["iout"]
+               + p["co"] * jw(minus(out, s4))(run)
+               + low["gsw2"] * (run["v(rfout)"] - run["vbm"]) + low["csw2"] * jw(minus(out, bm))(run))
+    node.unknown("gbo", out)
+    node.unknown("cbo", jw(out))
+    solve(node)
+    return low, residuals
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def drain_law(gate, drain, threshold, knee):
+    # m1's off-state drain current per unit beta, as the model writes it
+    forward = softplus((gate - threshold) / knee)
+    reverse = softplus((gate - threshold - SLOPE_FACTOR * drain) / knee)
+    return 0.5 * knee ** 2 * (forward ** 2 - reverse ** 2)
+
+
+def charge_law(gate, threshold, knee):
+    # m1's off-state gate charge per unit capacitance
+    return knee * softplus((gate - threshold) / knee)
+
+
+def read_channel_levels(folder, levels=CHANNEL_LEVELS):
+    # each level's waveforms and their fundamentals in a window of whole periods
+    names = ("vin", "vg1", "vd1", "vtank", "vg2")
+    read = []
+    for number in range(levels):
+        path = folder / f"bypass_compression_{number}"
+        columns = measure.read_table(path, "time")
+        level = {name: measure.real_column(columns, name, path) for name in ("time",) + names}
+        level["phasors"] = {name: tone(level, level[name]) for name in names}
+        read.append(level)
+    swing = [abs(level["phasors"]["vin"]) for level in read]
+    require(np.all(np.diff(swing) > 0), "rfin's swing does not grow with the drive")
+    return read
+
+
+def tone(level, x):
+    # the fundamental of x, or of each row of x, by measure.tone_phasor's least squares, whose
+    # solution is taken once for each level's time points
+    if "projector" not in level:
+        t0 = CHANNEL_SETTLE
+        inside = measure.check_window(level["time"], t0, t0 + CHANNEL_PERIODS / COMPRESSION_FREQUENCY,
+                                      COMPRESSION_FREQUENCY)
+        time = level["time"][inside]
+        phase = 2 * np.pi * COMPRESSION_FREQUENCY * time
+        basis = np.column_stack([np.ones_like(time)] + [function(order * phase) for order in (1, 2, 3)
+                                                        for function in (np.cos, np.sin)])
+        weight = np.sqrt(np.gradient(time))
+        require(len(time) > 4 * basis.shape[1], f"{len(time)} points in the window are too few for the fit")
+        inverse = np.linalg.pinv(basis * weight[:, None])
+        level["projector"] = (inside, (inverse[1] - 1j * inverse[2]) * weight)
+    inside, row = level["projector"]
+    return np.asarray(x)[..., inside] @ row
+
+
+def strength(shape, target, weight):
+    # the least-squares scale of one law against its node's leftover current, and the relative miss
+    shape, target = shape * weight, target * weight
+    require(np.linalg.norm(shape) > 0, "a law of the off input stage gives no fundamental")
+    scale = float(np.real(np.vdot(shape, target) / np.vdot(shape, shape)))
+    return scale, float(np.linalg.norm(scale * shape - target) / np.linalg.norm(target))
+
+
+def fit_channel(levels, p, low, knee):
+    # the off m1's drain current at d1 and gate charge at g1, each against what the linear elements
+    # leave of its node's fundamental, with the model's law taken on the transistors' waveforms.
+    # each level counts by its error over the gate's swing, an error of admittance
+    w = 2 * np.pi * COMPRESSION_FREQUENCY
+    rfin, g1, d1, tank, g2 = (np.array([level["phasors"][name] for level in levels])
+                              for name in ("vin", "vg1", "vd1", "vtank", "vg2"))
+    drain = -(1j * w * low["cgd_off"] * (d1 - g1) + (low["gd1_off"] + 1j * w * low["cd1_off"]) * d1
+              + (p["gr1"] + 1j * w * p["cr1"]) * (d1 - tank) + 1j * w * p["cc"] * (d1 - g2))
+    charge = -(1j * w * p["c1"] * (g1 - rfin) + (low["ggs_off"] + 1j * w * low["cgs_off"]) * g1
+               + 1j * w * low["cgd_off"] * (g1 - d1)) / (1j * w)
+    require(np.linalg.norm(drain) > 0 and np.linalg.norm(charge) > 0, "the off input stage draws nothing")
+    weight = 1 / np.abs(g1)
+
+    thresholds = THRESHOLDS[:, None]
+    shapes = np.array([tone(level, drain_law(level["vg1"], level["vd1"], thresholds, knee)) for level in levels]).T
+    current = [strength(shape, drain, weight) + (threshold,) for shape, threshold in zip(shapes, THRESHOLDS)
+               if np.linalg.norm(shape) > 0]
+    stored = []
+    for charge_knee in CHARGE_KNEES:
+        shapes = np.array([tone(level, charge_law(level["vg1"], thresholds, charge_knee)) for level in levels]).T
+        stored += [strength(shape, charge, weight) + (threshold, charge_knee)
+                   for shape, threshold in zip(shapes, THRESHOLDS) if np.linalg.norm(shape) > 0]
+    require(current and stored, "no threshold in the search gives the off input stage a current")
+    beta, current_miss, threshold = min(current, key=lambda fit: fit[1])
+    capacitance, charge_miss, charge_threshold, charge_knee = min(stored, key=lambda fit: fit[1])
+    require(beta > 0 and capacitance > 0,
+            f"the off input stage fits a negative strength (beta {beta:.3g}, charge {capacitance:.3g})")
+    for value, span, name in ((threshold, THRESHOLDS, "threshold"),
+                              (charge_threshold, THRESHOLDS, "charge threshold"),
+                              (charge_knee, CHARGE_KNEES, "charge knee")):
+        require(span[0] < value < span[-1], f"m1's off {name} {value:.3g} V is at the end of the search")
+    return ({"beta_off": beta, "vth_off": float(threshold), "vk_off": knee, "n_off": SLOPE_FACTOR,
+             "cch_off": capacitance, "vq_off": float(charge_threshold), "vkq_off": float(charge_knee)},
+            max(current_miss, charge_miss))
+
+
 def macro_wrapper(parameters, path=MACRO):
     # the macro's own netlist with its three blocks replaced by the fitted model
     lines = resistance.joined(Path(path).read_text())
@@ -202,12 +410,13 @@ def macro_wrapper(parameters, path=MACRO):
         if words and words[0][0].lower() == "x":
             continue
         body.append(line)
-    require(core is not None and len(core) == 13, f"{path}: bowvane has no xrf with eleven nodes")
-    vdd, vss, pd, rfin, _, tank, _, _, _, _, rfout = core[1:12]
+    require(core is not None and len(core) == 14 and core[13].lower() == resistance.RF_CELL,
+            f"{path}: bowvane has no xrf with twelve nodes and the cell {resistance.RF_CELL}")
+    vdd, vss, pd, gs, rfin, _, tank, _, _, _, _, rfout = core[1:13]
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return "\n".join([f".model bowvane_fit {MODULE} {card}",
                       lines[start],
-                      f"ncore {vdd} {vss} {pd} {rfin} {tank} {rfout} bowvane_fit",
+                      f"ncore {vdd} {vss} {pd} {gs} {rfin} {tank} {rfout} bowvane_fit",
                       *body, lines[end]]) + "\n"
 
 
@@ -351,9 +560,21 @@ def operating_deck(folder, names):
     return path
 
 
-def transistor_s21(folder, header, cells):
-    resistance.run_deck(BENCHES / "sp.sp", folder, header, cells)
+def transistor_s21(folder, header, cells, deck="sp.sp"):
+    resistance.run_deck(BENCHES / deck, folder, header, cells)
     return measure.read_network(folder / "sp.s2p")
+
+
+def corner_knee():
+    # 2 n kT/q at the corner's temperature
+    value = os.environ.get("SIGNOFF_TEMP")
+    require(value, "SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP '{value}' is not a number") from None
+    require(-273.15 < celsius < 500, f"SIGNOFF_TEMP {celsius} C is out of range")
+    return 2 * SLOPE_FACTOR * BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
 
 
 def s21_error_db(model, transistors, band=measure.BAND):
@@ -366,19 +587,24 @@ def s21_error_db(model, transistors, band=measure.BAND):
 
 
 UNITS = {"c": "F", "g": "S", "i": "A", "r": "ohm", "v": "V", "t": "s"}
+OWN_UNITS = {"rn": "ohm", "beta_off": "A/V^2", "n_off": ""}
 BLOCKS = {"input": ("c1", "gin", "cin", "ggs", "cgs", "cgd", "gm1", "cm1", "gd1", "cd1", "gr1", "cr1", "gt", "ct",
                     "cc", "vd1"),
           "gain": ("gg2", "cg2", "cgd2", "gm2", "cm2", "gd2", "cd2"),
           "follower": ("gm4", "cm4", "gs4", "cs4", "co", "ilim"),
           "noise": ("rn", "gu", "gcor", "ccor"),
-          "wake": ("idd", "id1", "ipd", "tau_wake")}
+          "wake": ("idd", "id1", "ilow", "ipd", "tau_wake"),
+          "off": ("ggs_off", "cgs_off", "cgd_off", "gd1_off", "cd1_off", "gg2_off", "cg2_off", "cgd2_off", "gd2_off",
+                  "cd2_off", "cgs4_off", "gs4_off", "cs4_off"),
+          "channel": ("beta_off", "vth_off", "vk_off", "n_off", "cch_off", "vq_off", "vkq_off"),
+          "bypass": ("cb", "gba", "cba", "gsw1", "csw1", "gbm", "cbm", "gsw2", "csw2", "gbi", "cbi", "gbo", "cbo")}
 
 
 def write_parameters(folder, parameters):
     lines = ["name,value,unit,block"]
     for block, names in BLOCKS.items():
         for name in names:
-            unit = "ohm" if name == "rn" else UNITS[name[0]]
+            unit = OWN_UNITS[name] if name in OWN_UNITS else UNITS[name[0]]
             lines.append(f"{name},{parameters[name]:.9g},{unit},{block}")
     (folder / "model_parameters.csv").write_text("\n".join(lines) + "\n")
 
@@ -393,7 +619,8 @@ def run(folder, header, netlist):
     # the blocks on transistors
     resistance.run_deck(operating_deck(folder, gain_fingers(edited)), folder, header, blocks)
     gm2 = measure.read_values(folder / "blocks_gm.txt")["gm2"]
-    for deck in ("model_blocks.sp", "model_noise.sp", "model_compression.sp", "model_wake.sp"):
+    for deck in ("model_blocks.sp", "model_noise.sp", "model_compression.sp", "model_wake.sp", "model_bypass.sp",
+                 "model_bypass_compression.sp"):
         resistance.run_deck(BENCHES / deck, folder, header, blocks)
 
     # the fit
@@ -405,31 +632,45 @@ def run(folder, header, netlist):
     parameters["ilim"], compression_g2, _, _ = fit_compression(folder, parameters)
     wake, settle = fit_wake(folder)
     parameters.update(wake)
+    low, residuals_low = fit_low_gain([read_run(folder, name, "bypass") for name in BYPASS_RUNS], parameters)
+    parameters.update(low)
+    parameters["ilow"] = measure.read_values(folder / "bypass_op.txt")["ilow"]
+    off_channel, channel_residual = fit_channel(read_channel_levels(folder), parameters, low, corner_knee())
+    parameters.update(off_channel)
     write_parameters(folder, parameters)
 
     # the model against the whole circuit on transistors
     macro = model_netlist(folder, cells, compile_model(folder), parameters)
     resistance.run_deck(BENCHES / "model_sp.sp", folder, header, macro)
+    resistance.run_deck(BENCHES / "model_sp_low.sp", folder, header, macro)
     resistance.run_deck(without_macro(BENCHES / "twotone.sp", folder), folder, header, macro)
     resistance.run_deck(without_macro(BENCHES / "noise.sp", folder), folder, header, macro)
     model_network = measure.read_network(folder / "model_sp.s2p")
+    model_low = measure.read_network(folder / "model_sp_low.s2p")
     transistors = transistor_s21(folder, header, cells)
+    transistors_low = transistor_s21(folder, header, cells, "sp_low.sp")
     two_tone = dict(linearity.twotone_figures(linearity.twotone_levels(folder)))
     noise_path = folder / "noise.txt"
     noise_columns = measure.read_table(noise_path, "frequency")
     model_nf = measure.noise_figure_db(measure.real_column(noise_columns, "frequency", noise_path),
                                        measure.real_column(noise_columns, "inoise_spectrum", noise_path))
     figures = [("s21_error_db", s21_error_db(model_network, transistors)),
+               ("s21_low_error_db", s21_error_db(model_low, transistors_low)),
                ("iip3_dbm", two_tone["iip3_dbm"]),
                ("im3_slope", two_tone["im3_slope"]),
                ("model_s21_db", measure.s21_db(model_network)),
                ("transistor_s21_db", measure.s21_db(transistors)),
+               ("model_s21_low_db", measure.s21_db(model_low)),
+               ("transistor_s21_low_db", measure.s21_db(transistors_low)),
                ("model_s11_max_db", measure.s11_max_db(model_network)),
                ("model_nf_db", model_nf),
                ("blocks_nfmin_db", float(measure.db10(noise_fit["fmin"]))),
                ("compression_g2_mv", compression_g2 * 1e3),
                ("wake_blocks_us", settle * 1e6),
-               ("worst_residual", measure.worst(residuals.values(), "max"))]
+               ("worst_residual", measure.worst(residuals.values(), "max")),
+               ("worst_residual_low", measure.worst(residuals_low.values(), "max")),
+               ("channel_residual", channel_residual),
+               ("vth_off_v", off_channel["vth_off"])]
     for name, value in figures:
         require(math.isfinite(value), f"{name} is {value}")
     return figures

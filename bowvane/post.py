@@ -6,12 +6,18 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from bowvane import measure
 from bowvane.measure import MeasureError, require
 
 
 # gain-stage headroom, then the reference's tracking
 OPERATING_POINT = ("vd2", "vds5", "vrb_mv", "vds_unit", "vds_k", "vpg", "idd_ma")
+LOW_GAIN_POINT = ("idd_ma", "vg1")
+
+# s21 beside the band, for the datasheet
+BESIDE_BAND = (("s21_0g9_db", 0.9e9), ("s21_1g8_db", 1.8e9), ("s21_5g5_db", 5.5e9))
 
 
 @contextlib.contextmanager
@@ -22,19 +28,29 @@ def located(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def post_sp(folder, options):
+def sparameters(folder, operating_names):
     network = measure.read_network(folder / "sp.s2p")
     operating = measure.read_values(folder / "op.txt")
-    for name in OPERATING_POINT:
+    for name in operating_names:
         require(name in operating, f"{folder / 'op.txt'}: no '{name}'")
     with located(folder / "sp.s2p"):
         figures = [
             ("s21_db", measure.s21_db(network)),
             ("s11_max_db", measure.s11_max_db(network)),
             ("s22_max_db", measure.s22_max_db(network)),
+            ("s12_db", measure.s12_db(network)),
             ("mu_min", measure.mu_min(network)),
         ]
-    return figures + [(name, operating[name]) for name in OPERATING_POINT]
+        figures += [(name, measure.s21_db(network, frequency)) for name, frequency in BESIDE_BAND]
+    return figures + [(name, operating[name]) for name in operating_names]
+
+
+def post_sp(folder, options):
+    return sparameters(folder, OPERATING_POINT)
+
+
+def post_sp_low(folder, options):
+    return sparameters(folder, LOW_GAIN_POINT)
 
 
 def post_noise(folder, options):
@@ -80,6 +96,24 @@ def post_wake(folder, options):
     return figures
 
 
+def post_gain_step(folder, options):
+    # into low gain from gs rising, up to the last sample before gs starts to fall, then back
+    # to high gain from gs falling; each settles within 2% of its own final value
+    path = folder / "gain_step.txt"
+    columns = measure.read_table(path, "time")
+    t, idd, g1, gs = (measure.real_column(columns, name, path) for name in ("time", "idd", "g1", "gs"))
+    with located(path):
+        falling = measure.wake_start(t, gs)
+        steady = np.nonzero((t < falling) & (gs >= 0.98 * gs.max()))[0]
+        require(steady.size > 0, "gs is never high before it falls")
+        before = t <= t[steady[-1]]
+        into_low = measure.settling_time(t[before], idd[before], g1[before], gs.max() - gs[before])
+        into_high = measure.settling_time(t, idd, g1, gs)
+        figures = [("gain_step_low_us", into_low * 1e6), ("gain_step_high_us", into_high * 1e6)]
+        figures.append(("gain_step_us", measure.worst([into_low * 1e6, into_high * 1e6], "max")))
+    return figures
+
+
 def post_function(folder, options):
     path = folder / "function.txt"
     columns = measure.read_table(path, "time")
@@ -94,7 +128,7 @@ def post_function(folder, options):
         ]
 
 
-POSTS = {"sp": post_sp, "noise": post_noise, "nfmin": post_nfmin, "wake": post_wake, "function": post_function}
+POSTS = {"sp": post_sp, "sp_low": post_sp_low, "noise": post_noise, "nfmin": post_nfmin, "wake": post_wake, "gain_step": post_gain_step, "function": post_function}
 
 
 def add_kinds(parser):

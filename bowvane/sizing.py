@@ -60,7 +60,7 @@ vpd pd 0 0
 
 * rfin left open, so that g1 sees m1 with its load and r2
 rrfin rfin 0 1meg
-xdut vdd 0 pd rfin rfout bowvane
+xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 

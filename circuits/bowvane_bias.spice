@@ -1,11 +1,25 @@
-.subckt bowvane_bias VDD VSS PD IREF G1 G2 VS4 VBP VBN
+.subckt bowvane_bias VDD VSS PD GS IREF G1 G2 VS4 VBP VBN
 
-* power-down inverter
-* drives the pull-ups and rt
-xmpi pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* power-down inverter, for the reference's mirror alone
+xmpi pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* rf off in power-down or low gain: offb = nor(pd, gs), off its inverse
+* series pair twice as wide, drives the pull-ups and rt
+xmpo1 offp PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpo2 offb GS offp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmno1 offb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmno2 offb GS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the pull-downs and the one-shot's reset
+xmpo3 off offb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* static in both states
-xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmno3 off offb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos mirror from iref
@@ -48,51 +62,29 @@ xsense sense g1r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 13.3 kohm in eight units, about 60 times r1 and l2's loss, so sense sits where m1's drain does
 xsenseload1 VDD senseload1 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* second unit
 xsenseload2 senseload1 senseload2 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* third unit
 xsenseload3 senseload2 senseload3 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* fourth unit
 xsenseload4 senseload3 senseload4 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* fifth unit
 xsenseload5 senseload4 senseload5 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* sixth unit
 xsenseload6 senseload5 senseload6 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* seventh unit
 xsenseload7 senseload6 senseload7 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* eighth unit
 xsenseload8 senseload7 sense VSS sky130_fd_pr__res_high_po w=1.41 l=6
 * twice the sense load in sixteen units, so sense matches target at twice the target current
 xtargetload1 VDD targetload1 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 2
 xtargetload2 targetload1 targetload2 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 3
 xtargetload3 targetload2 targetload3 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 4
 xtargetload4 targetload3 targetload4 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 5
 xtargetload5 targetload4 targetload5 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 6
 xtargetload6 targetload5 targetload6 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 7
 xtargetload7 targetload6 targetload7 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 8
 xtargetload8 targetload7 targetload8 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 9
 xtargetload9 targetload8 targetload9 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 10
 xtargetload10 targetload9 targetload10 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 11
 xtargetload11 targetload10 targetload11 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 12
 xtargetload12 targetload11 targetload12 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 13
 xtargetload13 targetload12 targetload13 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 14
 xtargetload14 targetload13 targetload14 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 15
 xtargetload15 targetload14 targetload15 VSS sky130_fd_pr__res_high_po w=1.41 l=6
-* unit 16
 xtargetload16 targetload15 target VSS sky130_fd_pr__res_high_po w=1.41 l=6
 
 * amplifier from sense and target to the trim
@@ -125,19 +117,17 @@ xm5r VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3
 * r2, three units of rb
 * 20.8 kohm in all, r2 (c1 + ct) near 75 ns
 xr2a g1r r21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* second unit
 xr2b r21 r22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* third unit
 xr2c r22 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * rb2, three units of rb
 * 20.8 kohm in all, offset ix rb2 of 0.34 V at tt
 xrb2a VS4 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* second unit
 xrb2b rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* third unit
 xrb2c rb22 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
-* power-down pull-downs and pull-ups
+* power-down and low-gain pull-downs and pull-ups
+* the mirrors keep running in low gain, so each switch on an rf bias holds it
+* within tens of mV against its mirror's 16 to 25 uA
 * iref mirror off
 xmpd1 IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -145,28 +135,32 @@ xmpd1 IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xmpd2 pb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * m3 off, drives its large gate
-xmpd3 VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xmpd3 VBP offb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim off, small
-xtrimoff trim pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+xtrimoff trim offb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * m5 off
-xmpd4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-* m1 off, small on the rf gate
+xmpd4 VBN off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m1 off in power-down, small on the rf gate
 xmpd5 G1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
+* m1 off in low gain from its replica side, so that g1 is held through r2's 20.8 kohm
+* and not a switch's 1 kohm, which would take a quarter of the bypass's input power
+xmlow g1r GS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m2 off, small on the rf gate
-xmpd6 G2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xmpd6 G2 off VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wake one-shot
 * 499 kohm, rt ct near 0.49 us tracks r2 (c1 + ct)
-xrt pdb vt VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrt offb vt VSS sky130_fd_pr__res_high_po w=0.35 l=500
 * about 1 pF timing mim
 xct vt VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* resets ct in about 2 ns while pd is high
-xmrst vt PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+* resets ct in about 2 ns while off is high, so the one-shot fires on pd or gs falling
+xmrst vt off VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long, slow input with little crowbar current
 xmp6 x1 vt VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
@@ -180,15 +174,15 @@ xmp7 x2 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * minimum inverter
 xmn7 x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-* en = nor(pd, x2)
+* en = nor(off, x2)
 * series pair twice as wide
-xmp8 x3 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmp8 x3 off VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * series pair twice as wide
 xmp9 en x2 x3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum
-xmn8 en PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xmn8 en off VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum
 xmn9 en x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15

@@ -40,28 +40,22 @@ xmca2 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 * four-finger k unit drifts from the 1x units at sf and fs
 xmb1a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* second device of the first k unit
 xmb1b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* third device of the first k unit
 xmb1c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* fourth device of the first k unit
 xmb1d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 80 um in 16 fingers, the density of xlevel, so vc sits one vgs above xb
 xmcb1 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
-* first device of the second k unit
+* second k unit
 xmb2a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* second device of the second k unit
 xmb2b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* third device of the second k unit
 xmb2c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* fourth device of the second k unit
 xmb2d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode of the second k unit
@@ -69,23 +63,14 @@ xmcb2 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 * rb, ten units of r2 and rb2 in parallel, 693 ohm puts each unit at m1's density
 xrb1 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* second unit of rb
 xrb2 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* third unit of rb
 xrb3 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* fourth unit of rb
 xrb4 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* fifth unit of rb
 xrb5 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* sixth unit of rb
 xrb6 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* seventh unit of rb
 xrb7 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* eighth unit of rb
 xrb8 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* ninth unit of rb
 xrb9 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* tenth unit of rb
 xrb10 nrb nrbs VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * cuts rb in power-down, 80 um keeps it under 2% of rb
 xmsw nrbs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
@@ -99,7 +84,6 @@ xlevel vc lift pg VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 * two units of rb in parallel, 3.5 kohm drops about 0.1 V at the lift current
 xdrop1 lift vc VSS sky130_fd_pr__res_high_po w=0.35 l=6
-* second unit of xdrop
 xdrop2 lift vc VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * power-down
@@ -114,10 +98,8 @@ xmpd2 ng PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * weak fixed pull-up, 80 um long in four
 xmspa sa VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* second quarter of the pull-up
 xmspb sb VSS sa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* third quarter of the pull-up
 xmspc sc VSS sb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * last quarter, 0.08 to 0.21 uA once running

@@ -7,8 +7,11 @@ was then read as netlists and run at crossings, and the plan's sections on bias 
 linearity and layout were reviewed by hand and from the recorded S-parameters (rows 9 to 15). Rows 16
 to 18 were found while building the first cut. Rows 19 to 25 come from the same kind of review of
 the trim loop that replaced M1's fixed mirror, by a reviewer who had no part in it and who ran
-the benches and small decks of their own at the corners, the crossings and over mismatch. Each row
-gives the failing case, its severity, the fix and the test or run that covers it.
+the benches and small decks of their own at the corners, the crossings and over mismatch. Rows 26
+to 28 come from a review of the gain step's plan by one reviewer who had no part in it, by hand,
+by ladder models on the recorded S-parameters and by two short ngspice runs of an off amplifier
+with a trial bypass at tt. Each row gives the failing case, its severity, the fix and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +39,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - s21, function and s21_mismatch rows at ss and ss_hot; vd2 and vds5 printed by the sp bench
    * - 3
      - The lossless formula for Re[Zin] ignores the real part of the drain load (gds1, the loss of
-       L2 and R1, M2's Miller conductance), overstates Re[Zin] by up to 90% and makes M1 too wide.
+       L2 and R1, M2's Miller conductance) and makes M1 too wide. The review put the error at 50 to
+       90%. In the core as built it is 2.2 times (57.8 against 26.1 ohm, rezin bench, schematic, tt).
      - medium
      - The sizing script computes the gate admittance from the complex drain admittance and
        prints Qf and Ceff with Ceff from the drain susceptance. Its run on the present core shows
@@ -77,7 +81,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        The tone's amplitude is fitted on the simulator's own time points.
      - CI time; the rezin command bench prints sizing_cpu_s
    * - 9
-     - At sf, 1.62 V, -40 C, res and cap high the first cut's reference left strong inversion. The
+     - At sf (in this kit's models a fast NMOS against a slow PMOS, single devices at 27 C),
+       1.62 V, -40 C, res and cap high the first cut's reference left strong inversion. The
        voltage across RB was 41 mV against 77 mV at tt, M1 ran at 1.5 mA, S21 was 14.4 dB and 2 of
        20 mismatch samples fell below 10 dB. At fs, 1.98 V, 85 C, res and cap low it was 116 mV and
        the supply current 10.9 mA.
@@ -89,7 +94,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        from 16.4 to 21.4 dB, and over 20 samples on the extracted core the least S21 went from
        13.9 to 15.5 dB. At fs, 1.98 V, 85 C it went from 116 to 91 mV.
      - every row at sf_cold; row s21_mismatch_sf_cold; the sp bench prints vrb_mv, vds_unit,
-       vds_k, vpg and idd_ma at every corner and crossing
+       vds_k, vpg and idd_ma at every corner and crossing; the slow NMOS against the fast PMOS,
+       cold, is the crossing fs_cold, where every row holds
    * - 10
      - With the cascode gates on ng, each pair unit's VDS is the difference of two gate-source
        voltages at one current, below VDSsat in strong and weak inversion alike.
@@ -200,3 +206,31 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - The budget's line is raised. The whole stays far below the 13 mA limit and the 8 mA
        ceiling of the plan.
      - idd row
+   * - 26
+     - In low gain the input swing was taken as that of 50 ohm. With Lg at 7.6 nH a matched RFINC
+       presents about 38 - j116 ohm and swings 0.24 V peak at -10 dBm and 0.75 V at 0 dBm. G1
+       follows through C1, the off M1 conducts on the peaks from about -3 dBm, and with its drain at
+       VDD its gate-drain voltage reaches 2.2 V at -10 dBm at ff.
+     - high
+     - The low-gain rows stop at -10 dBm. The compression bench prints M1's peak gate and
+       gate-drain voltages, and the datasheet gives the largest input that keeps the gate-drain
+       voltage within VDD + 0.2 V.
+     - compression_low row at every corner; ``make linearity`` in low gain
+   * - 27
+     - Switches at RFINC make the low-gain match impossible: their capacitance sits where the
+       impedance is about 120 ohm, and Cb can cancel reactance only. A trial with 150 um switches
+       first gave -2.3 dB of S11 for every Cb from 0.25 to 0.62 pF, and their diffusions would be
+       forward biased on the swing.
+     - high
+     - The bypass runs RFINC, Cb, series switch, shunt switch, series switch, RFOUT, with Cb near
+       0.4 pF. Each series switch has its own gate driver, because one shared gate node coupled
+       RFOUT back to RFIN and took mu at 0.1 GHz below 1 (0.9986 at tt on the schematic).
+     - s11_low, s21_low and stability_low rows at every corner
+   * - 28
+     - A pull-down of about 1 kohm on G1 in low gain takes about a quarter of the bypass's input
+       power through C1 (1.1 dB of S21, 1.3 dB of NF), and the low-gain current was taken as
+       0.2 mA.
+     - medium
+     - M1 is turned off from its replica side, so G1 is held through R2's 20.8 kohm. The low-gain
+       rows ask S21 of -8 to 0 dB and NF of at most 8 dB.
+     - nf_low and s21_low rows at ss_hot and every corner; idd_low row at tt

@@ -4,9 +4,10 @@ Verilog-A model
 model/bowvane_core.va is a behavioural model of the macro without its two coils: the reference, the
 bias and the RF core. A receiver designer places it with Lg and L2 outside, as in
 circuits/bowvane.spice, and gets the gain, the input match, the noise, the compression and the
-settling of the supply current after PD falls. It is compiled by OpenVAF and runs in ngspice as an
-OSDI device (instance letter n). The model bench writes the macro with the model in place of its three
-blocks, so the coils and their loss are those of the circuit.
+settling of the supply current after PD falls, and in low gain the bypass's loss, match and
+compression. It is compiled by OpenVAF and runs in ngspice as an OSDI device (instance letter n).
+The model bench writes the macro with the model in place of its three blocks, so the coils and
+their loss are those of the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -17,6 +18,8 @@ blocks, so the coils and their loss are those of the circuit.
      - supply
    * - PD
      - power-down, high = off
+   * - GS
+     - gain step, high = low gain; PD overrides it
    * - RFIN
      - the core's input, after Lg and its loss (node RFINC of the macro)
    * - TANK
@@ -46,20 +49,78 @@ The gain is the product of the stages, as the network solves it.
 
 The noise is referred to RFIN at 290 K as a series voltage en and a shunt current, its uncorrelated
 part iu and its correlated part (gcor + j w ccor) en, with en^2 = 4 k T0 rn and iu^2 = 4 k T0 gu.
-These reproduce the transistors' Fmin, Rn and Yopt at the core's input. The model's other elements
-are noiseless, and the coils' loss outside makes its own noise.
+These reproduce the transistors' Fmin, Rn and Yopt at the core's input. Both belong to the
+amplifier and are scaled by a (below). The model's other elements are noiseless, and the coils'
+loss outside makes its own noise.
 
-The supply current is ipd + (idd - ipd) a, where a settles as tau_wake da/dt = s - a after PD
-falls, and s is a tanh step of PD about half the supply. M1's share id1 is drawn through TANK. The
-three transconductances are scaled by a, so the model has no gain while PD is high. OpenVAF is
+PD and GS each act through a tanh step about half the supply. The state on is 1 with PD low, and
+l = on s(GS) is 1 in low gain, so PD overrides GS. Two states settle with tau_wake: the bias b towards on, and the
+amplifier a towards on - l, so that a is 1 in high gain only. The supply current is
+ipd + (ilow - ipd) b + (idd - id1 - ilow) a, and M1's share a id1 is drawn through TANK. The three
+transconductances and the two transcapacitances are scaled by a, so the model has no gain while PD
+or GS is high, and the return from low gain takes the same wake as from power-down. OpenVAF is
 continuous time only, so the wake is a state equation and not a timer.
+
+Low gain
+--------
+
+With GS high the amplifier is off and the bypass joins RFIN to RFOUT, as in the circuit. Each
+element of a device that turns off goes from its value in high gain to a fitted off value,
+x = x_off + (x - x_off) a, so that the model in high gain is the one above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Off elements
+     - Unchanged
+   * - g1
+     - ggs_off, cgs_off (M1's gate, R2), cgd_off
+     - c1
+   * - d1
+     - gd1_off, cd1_off, about the supply at which the off drain rests
+     - gr1, cr1, cc
+   * - g2, d2
+     - gg2_off, cg2_off (M2's gate pulled to VSS), cgd2_off, gd2_off, cd2_off (d2 held low)
+     -
+   * - VS4
+     - cgs4_off, the off follower's gate as a plain capacitance from d2, and gs4_off, cs4_off
+     - co
+
+The bypass is the circuit's path in the circuit's order: cb from RFIN to the node ba, the first
+series switch (gsw1, csw1) to the middle node bm, the second (gsw2, csw2) to RFOUT, and the
+diffusions and the off shunt switch to VSS at ba (gba, cba) and at bm (gbm, cbm). In high gain the
+open bypass loads the ports and is held in cin and co, so in low gain each port also takes the
+change of its shunt, gbi and cbi at RFIN and gbo and cbo at RFOUT, which may be negative. Every
+element of the bypass is scaled by l. A leakage of 1 nS from ba and from bm to VSS keeps both
+nodes defined in high gain. In low gain the model is noiseless but for the coils, so it gives no
+noise figure there.
+
+The bypass's series path hardly compresses. At tt on the extraction its gain from RFINC to RFOUT,
+with RFINC driven by an ideal tone, falls 0.2 dB at 1.4 V, while the macro's gain has fallen 1.2 dB
+at +5 dBm with 1.1 V at RFINC (Results below). The macro's gain falls because the off M1 turns on at the peaks of its gate, which follows RFINC through C1 at about
+0.92. Its drain current pulls d1 down and adds to the gate's admittance through cgd, and its gate
+charge rises, so the match moves. The model carries M1's off-state channel as two smooth laws
+that vanish in high gain. The drain current is ::
+
+    i(d1) = (1 - a) beta_off vk^2 (F^2 - R^2) / 2,
+    F = ln(1 + exp((V(g1) - vth_off) / vk)),  R = ln(1 + exp((V(g1) - vth_off - n V(d1)) / vk)),
+
+the forward and reverse square laws joined through weak inversion, with vk = 2 n kT/q at the
+corner's temperature and n = 1.3,
+so that the current falls as the peaks pull d1 towards VSS. The gate charge is ::
+
+    q(g1) = (1 - a) cch_off vkq ln(1 + exp((V(g1) - vq_off) / vkq)),
+
+which rises more gently, from depletion into inversion. Both are written as charges and currents
+of V(g1) and V(d1) about VSS, since in low gain the model's g1 rests at VSS as M1's gate does.
 
 Fit
 ---
 
 bowvane/model.py fits the parameters at each corner from block runs at that corner, on signoff's
 extraction of the drawn core with M1's calculated gate and source resistance, and the reference and
-bias as schematics. It never takes the whole circuit's S21.
+bias as schematics. It never takes the whole circuit's S21, in either gain.
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +147,13 @@ bias as schematics. It never takes the whole circuit's S21.
    * - wake transient after PD falls
      - benches/model_wake.sp
      - ipd, tau_wake (idd, id1 and vd1 from the operating point)
+   * - low gain: the same blocks with GS high, driven at RFINC, at TANK and at RFOUT
+     - benches/model_bypass.sp
+     - the off elements, cb, gba, cba, gsw1, csw1, gbm, cbm, gsw2, csw2, gbi, cbi, gbo, cbo
+       (ilow from the operating point)
+   * - compression sweep in low gain: a 2.44 GHz tone at RFINC at nine levels, 0.2 to 1.4 V
+     - benches/model_bypass_compression.sp
+     - beta_off, vth_off, cch_off, vq_off, vkq_off
 
 Each node's current law, over the three driven runs and 15 frequencies from 2.30 to 2.58 GHz, is
 linear in the elements at that node, so each is a least-squares solution taken node by node, from
@@ -95,11 +163,177 @@ that the model's 1 dB compression of G2 to RFOUT, by the describing function of 
 the drive where the transistors' gain has fallen 1 dB. The 2% settling of the transistors' supply
 current and M1's gate sets tau_wake.
 
-The bench then simulates the model in the macro through the sp deck of the model, the noise bench
-and the two-tone bench of ``make linearity`` (2.435 and 2.445 GHz, -60 to -48 dBm a tone), whose
-IIP3 it reads with the same code as the transistors', and compares the model's S21 with that of the
-whole circuit on transistors from benches/sp.sp. It prints s21_error_db, the worst
-difference over 2.40 to 2.48 GHz, and iip3_dbm, with the model's S21, S11 and NF, the blocks'
-NFmin, the IM3 slope and the worst relative residual of the node fits. It writes the parameters to
+The low-gain fit reads the probes of the bypass's own nodes, bpa and bpm, beside those of the
+amplifier. It takes C1, the pad-side plate, R1, the tank's plate, Cc and Co from the high-gain fit
+and solves RFINC, g1, d1, g2, VS4, d2, ba, bm and RFOUT in that order. In high gain each run counts
+alike. In low gain each run counts by its currents at the node, because a node that a run hardly
+moves (g1 in the run driven at RFOUT sits near 20 uV) is set there by couplings too small to matter
+at the ports, and counting that run alike would let them pull the fit. The off channel's laws are
+fitted on the compression sweep at g1 and d1. At each level the part of the node's fundamental
+current that the linear elements leave is set against the fundamental of the model's own law,
+evaluated on the transistors' waveforms of g1 and d1. Each law is linear in its strength (beta_off
+or cch_off), which is a least-squares solution, while its threshold (and the charge's knee) is
+searched. Each level counts by its error over the gate's swing, which is an error of admittance.
+
+The bench then simulates the model in the macro through the sp decks of the model in each gain, the
+noise bench and the two-tone bench of ``make linearity`` (2.435 and 2.445 GHz, -60 to -48 dBm a
+tone), whose IIP3 it reads with the same code as the transistors'. It compares the model's S21 with
+that of the whole circuit on transistors, from benches/sp.sp in high gain and from benches/sp_low.sp
+in low gain, on the same netlist. It prints s21_error_db and s21_low_error_db, the worst difference
+over 2.40 to 2.48 GHz in each gain, and iip3_dbm, with the model's S21 in each gain, S11 and NF, the
+blocks' NFmin, the IM3 slope, the worst relative residual of the node fits in each gain, the worst
+relative miss of the off channel's laws and its threshold vth_off. It writes the parameters to
 model_parameters.csv in its run folder. `make model` builds the OSDI file under build/model and runs
 the bench at one corner.
+
+Results
+-------
+
+The figures below come from the model bench at each corner, run by ``signoff sim
+signoff/bowvane.toml model --corner CORNER --samples 0`` on signoff's extraction of the drawn core
+with the bypass plus M1's calculated gate and source resistance, with the reference and bias as
+schematics. tt ran alone and the other four two at a time, all on one extraction. CPU is the
+bench's own time with ngspice's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s21_error_db
+     - s21_low_error_db
+     - model S21, low gain
+     - transistors' S21, low gain
+     - worst residual, low gain
+     - off channel's miss
+     - CPU
+   * - tt
+     - 0.077 dB
+     - 0.008 dB
+     - -5.116 dB
+     - -5.111 dB
+     - 1.0%
+     - 12%
+     - 62 s
+   * - ss
+     - 0.076 dB
+     - 0.005 dB
+     - -5.088 dB
+     - -5.087 dB
+     - 1.0%
+     - 14%
+     - 81 s
+   * - ss_hot
+     - 0.073 dB
+     - 0.012 dB
+     - -5.671 dB
+     - -5.662 dB
+     - 1.8%
+     - 16%
+     - 83 s
+   * - ff
+     - 0.088 dB
+     - 0.012 dB
+     - -5.460 dB
+     - -5.450 dB
+     - 3.5%
+     - 13%
+     - 67 s
+   * - sf_cold
+     - 0.063 dB
+     - 0.004 dB
+     - -4.577 dB
+     - -4.575 dB
+     - 1.1%
+     - 13%
+     - 76 s
+
+The parameters in low gain at tt from the same run (model_parameters.csv). Fitted elements may come
+out negative where they stand for a difference or for couplings that their node's law leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Element
+     - tt
+   * - ggs_off, cgs_off
+     - M1's gate with R2, off
+     - 125 uS, 241 fF
+   * - cgd_off
+     - M1's gate to drain, off
+     - 81.2 fF
+   * - gd1_off, cd1_off
+     - M1's drain, off
+     - -64 uS, 121 fF
+   * - gg2_off, cg2_off, cgd2_off
+     - M2's gate pulled to VSS, and to its drain
+     - 492 uS, 119 fF, 50.9 fF
+   * - gd2_off, cd2_off
+     - d2 held low, with the follower's gate
+     - 1.29 mS, 344 fF
+   * - cgs4_off
+     - the off follower's gate to VS4
+     - 73.1 fF
+   * - gs4_off, cs4_off
+     - VS4 with the follower and its sink off
+     - 162 uS, 312 fF
+   * - beta_off, vth_off, vk_off, n_off
+     - M1's off-state drain current
+     - 0.218 A/V^2, 0.58 V, 67.2 mV, 1.3
+   * - cch_off, vq_off, vkq_off
+     - M1's off-state gate charge
+     - 189 fF, 0.56 V, 110 mV
+   * - cb
+     - Cb
+     - 545 fF
+   * - gba, cba
+     - ba to VSS
+     - 41.9 uS, 29.4 fF
+   * - gsw1, csw1
+     - first series switch
+     - 52.7 mS, 4.56 fF
+   * - gbm, cbm
+     - bm to VSS, with the off shunt switch
+     - 116 uS, 184 fF
+   * - gsw2, csw2
+     - second series switch
+     - 52.7 mS, 3.53 fF
+   * - gbi, cbi
+     - change of RFIN's shunt
+     - -7.24 uS, -30.4 fF
+   * - gbo, cbo
+     - change of RFOUT's shunt
+     - 39.6 uS, 63.9 fF
+   * - ilow
+     - supply current in low gain
+     - 363 uA
+
+The gain of a 2.44 GHz tone through 50 ohm into 50 ohm in low gain, model against transistors, at
+tt on the same netlist, read over 10 periods from 10 ns after the tone starts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Transistors
+     - Model
+   * - -40 dBm
+     - -5.120 dB
+     - -5.124 dB
+   * - -10 dBm
+     - -5.138 dB
+     - -5.127 dB
+   * - 0 dBm
+     - -5.262 dB
+     - -5.188 dB
+   * - +5 dBm
+     - -6.302 dB
+     - -5.807 dB
+
+Up to -10 dBm, the level at which the low-gain rows stop, model and transistors agree within
+0.02 dB. Above 0 dBm the model compresses less, 0.55 dB at +5 dBm where the transistors lose
+1.18 dB. At +5 dBm the transistors' G1 settles on average 0.20 V above VSS (0.16 V at 10 ns, 0.20 V
+at 100 ns), and the lifted gate turns M1 on harder at the positive peaks, while the model's g1
+stays within 0.02 V of VSS. On the core's schematic, taking the diffusions of the power-down switch
+and of R2's bypass dummy off G1 leaves the shift as it is (0.27 V at 20 ns against 0.22 V), so it
+comes from M1 itself. The model carries no such rectification.

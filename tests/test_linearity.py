@@ -1,6 +1,7 @@
 import csv
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 FIRST, SECOND = 2.435e9, 2.445e9
 LOWER, UPPER = 2 * FIRST - SECOND, 2 * SECOND - FIRST
 TONE = 2.44e9
+
+# m1's gate in low gain: a dc level and a swing in proportion to the port's, its drain at vdd
+# with a small swing in phase
+GATE_DC = 0.015
+GATE_RATIO = 2.5
+DRAIN_RATIO = 0.2
+VDD = 1.8
 
 # a memoryless cubic with 20 dB of gain and an input intercept of 20 mV
 A1 = 10.0
@@ -42,12 +50,13 @@ def time_grid(stop, seed):
     return t[t <= stop + 35e-12]
 
 
-def write_run(path, t, vout, vsrc):
-    rows = ["time vout vsrc"] + [f"{a:.15e} {b:.15e} {c:.15e}" for a, b, c in zip(t, vout, vsrc)]
+def write_run(path, t, vout, vsrc, **more):
+    columns = {"time": t, "vout": vout, "vsrc": vsrc, **more}
+    rows = [" ".join(columns)] + [" ".join(f"{value:.15e}" for value in row) for row in zip(*columns.values())]
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_twotone(folder, levels=(-60, -56, -52, -48), ratio_db=0.0, extra=None):
+def write_twotone(folder, levels=(-60, -56, -52, -48), ratio_db=0.0, extra=None, name="twotone"):
     # each tone's input is half its open-circuit source; extra adds a product at one sideband
     # that grows as that sideband's own third-order product does
     t0, t1 = 20e-9, 220e-9
@@ -60,20 +69,25 @@ def write_twotone(folder, levels=(-60, -56, -52, -48), ratio_db=0.0, extra=None)
             vout += 0.75 * A3 * first ** 2 * second * np.cos(2 * np.pi * LOWER * t)
         if extra == "upper":
             vout += 0.75 * A3 * first * second ** 2 * np.cos(2 * np.pi * UPPER * t)
-        write_run(folder / f"twotone_{index}.txt", t, vout, 2 * x)
-    (folder / "twotone.txt").write_text(
+        write_run(folder / f"{name}_{index}.txt", t, vout, 2 * x)
+    (folder / f"{name}.txt").write_text(
         f"first = {FIRST:g}\nsecond = {SECOND:g}\nt0 = {t0:g}\nwindow = {t1 - t0:g}\nruns = {len(levels)}\n")
 
 
-def write_compression(folder, levels=range(-50, -9), gain=cubic):
+def write_compression(folder, levels=range(-50, -9), gain=cubic, name="compression", frequency=TONE, gate=False,
+                      vdd=None):
+    # with gate, m1's gate and drain as in low gain; the open-circuit source is twice the port's tone
     t0 = 5e-9
-    t1 = t0 + 50 / TONE
+    t1 = t0 + 50 / frequency
     for index, level in enumerate(levels, start=1):
         t = time_grid(t1, 100 + index)
-        x = amplitude(level) * np.cos(2 * np.pi * TONE * t)
-        write_run(folder / f"compression_{index}.txt", t, gain(x), 2 * x)
-    (folder / "compression.txt").write_text(
-        f"frequency = {TONE:g}\nt0 = {t0:g}\nperiods = 50\nruns = {len(list(levels))}\n")
+        x = amplitude(level) * np.cos(2 * np.pi * frequency * t)
+        more = {"vg1": GATE_DC + GATE_RATIO * x, "vd1": VDD + DRAIN_RATIO * x} if gate else {}
+        write_run(folder / f"{name}_{index}.txt", t, gain(x), 2 * x, **more)
+    settings = f"frequency = {frequency:g}\nt0 = {t0:g}\nperiods = 50\nruns = {len(list(levels))}\n"
+    if vdd is not None:
+        settings += f"vdd = {vdd:g}\n"
+    (folder / f"{name}.txt").write_text(settings)
 
 
 def figures(kind, folder):
@@ -141,6 +155,33 @@ def test_cubic_compression_point(tmp_path):
     assert result["gain_db"] == pytest.approx(20, abs=0.05)
 
 
+@pytest.mark.parametrize("kind, frequency", [("compression", TONE), ("compression_0g9", 0.9e9)])
+def test_compression_point_at_either_frequency(tmp_path, kind, frequency):
+    write_compression(tmp_path, name=kind, frequency=frequency)
+    result = figures(kind, tmp_path)
+    expected = power_dbm(math.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * abs(A1 / A3)))
+    assert result["p1db_dbm"] == pytest.approx(expected, abs=0.1)
+    assert result["gain_db"] == pytest.approx(20, abs=0.05)
+
+
+def test_compression_at_the_wrong_frequency_fails(tmp_path):
+    # a 2.44 GHz record read as the 0.9 GHz bench's holds no whole number of its periods
+    write_compression(tmp_path, name="compression_0g9")
+    settings = tmp_path / "compression_0g9.txt"
+    settings.write_text(settings.read_text().replace(f"frequency = {TONE:g}", "frequency = 9e+08"))
+    with pytest.raises(MeasureError):
+        linearity.analyse("compression_0g9", tmp_path)
+
+
+def test_low_gain_twotone_reads_its_own_runs(tmp_path):
+    write_twotone(tmp_path, name="twotone_low")
+    result = figures("twotone_low", tmp_path)
+    assert result["iip3_dbm"] == pytest.approx(power_dbm(INTERCEPT), abs=0.1)
+    (tmp_path / "twotone_low_1.txt").rename(tmp_path / "twotone_1.txt")
+    with pytest.raises(MeasureError, match="missing file"):
+        linearity.analyse("twotone_low", tmp_path)
+
+
 def test_sweep_short_of_compression_fails(tmp_path):
     write_compression(tmp_path, levels=range(-50, -40))
     with pytest.raises(MeasureError, match="short of 1 dB"):
@@ -205,41 +246,241 @@ def test_command_without_a_run_folder_fails(tmp_path):
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-def write_figures(folder, bench, corner, skip=None):
+def linear(gain_db):
+    return lambda x: 10 ** (gain_db / 20) * x
+
+
+def write_row(folder, levels=(-40, -10), gains=(-4.25, -4.75), source=2.0):
+    # the compression_low deck's output: each level at its own gain, the source at source times the port's tone
+    t0 = 4e-9
+    t1 = t0 + 20 / TONE
+    for index, (level, gain) in enumerate(zip(levels, gains), start=1):
+        t = time_grid(t1, 200 + index)
+        x = amplitude(level) * np.cos(2 * np.pi * TONE * t)
+        write_run(folder / f"compression_low_{index}.txt", t, linear(gain)(x), source * x,
+                  vg1=GATE_DC + GATE_RATIO * x, vd1=VDD + DRAIN_RATIO * x)
+    (folder / "compression_low.txt").write_text(
+        f"frequency = {TONE:g}\nt0 = {t0:g}\nperiods = 20\nruns = {len(levels)}\n")
+
+
+def test_row_gains_and_gate_peaks(tmp_path):
+    write_row(tmp_path)
+    result = figures("compression_low", tmp_path)
+    assert result["gain_small_db"] == pytest.approx(-4.25, abs=0.005)
+    assert result["gain_large_db"] == pytest.approx(-4.75, abs=0.005)
+    assert result["gain_drop_db"] == pytest.approx(0.5, abs=0.005)
+    assert (result["tone_small_dbm"], result["tone_large_dbm"]) == (pytest.approx(-40, abs=0.01),
+                                                                   pytest.approx(-10, abs=0.01))
+    # 0.1 V at the port at -10 dBm: the gate peaks 0.25 V above its dc, the drain stands 1.785 V
+    # above the gate's dc and swings against it by 0.23 V
+    assert result["vg1_peak"] == pytest.approx(GATE_DC + GATE_RATIO * 0.1, abs=0.002)
+    assert result["vgd1_peak"] == pytest.approx(VDD - GATE_DC + (GATE_RATIO - DRAIN_RATIO) * 0.1, abs=0.002)
+
+
+def test_row_expansion_gives_a_negative_drop(tmp_path):
+    write_row(tmp_path, gains=(-4.25, -4.0))
+    assert figures("compression_low", tmp_path)["gain_drop_db"] == pytest.approx(-0.25, abs=0.005)
+
+
+def test_row_in_swapped_order_fails(tmp_path):
+    write_row(tmp_path, levels=(-10, -40), gains=(-4.75, -4.25))
+    with pytest.raises(MeasureError, match="the row's tone is -40 dBm"):
+        linearity.analyse("compression_low", tmp_path)
+
+
+def test_row_with_the_source_at_the_port_fails(tmp_path):
+    # the port's tone read as the open-circuit source is 6 dB short of the row's level
+    write_row(tmp_path, source=1.0)
+    with pytest.raises(MeasureError, match="the row's tone"):
+        linearity.analyse("compression_low", tmp_path)
+
+
+def test_row_with_a_level_missing_fails(tmp_path):
+    write_row(tmp_path, levels=(-40,), gains=(-4.25,))
+    with pytest.raises(MeasureError, match="the row has 2"):
+        linearity.analyse("compression_low", tmp_path)
+
+
+def test_row_garbled_or_without_the_gate_fails(tmp_path):
+    write_row(tmp_path)
+    path = tmp_path / "compression_low_2.txt"
+    text = path.read_text()
+    lines = text.splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        linearity.analyse("compression_low", tmp_path)
+    path.write_text(text.replace(" vg1 ", " vg ", 1))
+    with pytest.raises(MeasureError, match="no column 'vg1'"):
+        linearity.analyse("compression_low", tmp_path)
+
+
+def test_row_command_prints_from_its_run_folder(tmp_path):
+    write_row(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "bowvane.linearity", "compression_low"], cwd=ROOT,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["gain_drop_db"]) == pytest.approx(0.5, abs=0.005)
+    (tmp_path / "compression_low_1.txt").unlink()
+    result = subprocess.run([sys.executable, "-m", "bowvane.linearity", "compression_low"], cwd=ROOT,
+                            env={**environment, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+    assert "missing file" in result.stderr
+    assert "gain_drop_db" not in result.stdout
+
+
+def largest_tone(limit_above_gate_dc):
+    # the port's tone at which the drain-to-gate peak reaches the limit
+    swing = limit_above_gate_dc / (GATE_RATIO - DRAIN_RATIO)
+    return power_dbm(swing)
+
+
+def test_low_sweep_gate_limit(tmp_path):
+    write_compression(tmp_path, levels=range(-40, -3), gain=linear(-4.25), name="compression_sweep_low",
+                      gate=True, vdd=VDD)
+    result = figures("compression_sweep_low", tmp_path)
+    assert result["gain_db"] == pytest.approx(-4.25, abs=0.005)
+    assert result["gain_drop_db"] == pytest.approx(0, abs=0.005)
+    assert result["tone_max_dbm"] == pytest.approx(-4, abs=0.01)
+    assert result["vg1_peak"] == pytest.approx(GATE_DC + GATE_RATIO * amplitude(-4), abs=0.003)
+    assert result["vgd1_limit"] == pytest.approx(VDD + 0.2)
+    expected = largest_tone(VDD + 0.2 - (VDD - GATE_DC))
+    assert expected == pytest.approx(-10.6, abs=0.1)
+    assert result["vgd1_limit_tone_dbm"] == pytest.approx(expected, abs=0.02)
+
+
+def test_low_sweep_judges_at_its_own_supply(tmp_path):
+    # the drain at 1.8 V against a run at 1.62 V: the limit falls to 1.82 V, 0.035 V above the gate's dc
+    write_compression(tmp_path, levels=range(-40, -3), gain=linear(-4.25), name="compression_sweep_low",
+                      gate=True, vdd=1.62)
+    result = figures("compression_sweep_low", tmp_path)
+    assert result["vgd1_limit"] == pytest.approx(1.82)
+    assert result["vgd1_limit_tone_dbm"] == pytest.approx(largest_tone(1.82 - (VDD - GATE_DC)), abs=0.05)
+
+
+@pytest.mark.parametrize("levels, vdd, message", [
+    (range(-40, -20), VDD, "ends short"),
+    (range(-40, -3), 1.5, "at the lowest level"),
+])
+def test_low_sweep_without_a_crossing_fails(tmp_path, levels, vdd, message):
+    write_compression(tmp_path, levels=levels, gain=linear(-4.25), name="compression_sweep_low", gate=True, vdd=vdd)
+    with pytest.raises(MeasureError, match=message):
+        linearity.analyse("compression_sweep_low", tmp_path)
+
+
+def test_low_sweep_without_its_supply_fails(tmp_path):
+    write_compression(tmp_path, levels=range(-40, -3), gain=linear(-4.25), name="compression_sweep_low", gate=True)
+    with pytest.raises(MeasureError, match="no vdd"):
+        linearity.analyse("compression_sweep_low", tmp_path)
+
+
+SCHEMATIC_CORE = """.subckt bowvane_rf VDD VSS PD GS RFIN G1 TANK G2 VS4 VBP VBN RFOUT
+xm1 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98
+xc1a G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends bowvane_rf
+"""
+
+EXTRACTED_CORE = """.subckt bowvane_rf VDD VSS PD GS RFIN G1 TANK G2 VS4 VBP VBN RFOUT
+X0 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+C0 G1 VSS 50f
+.ends
+"""
+
+
+def write_figures(folder, bench, corner, skip=None, core=EXTRACTED_CORE, calculated=True):
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
     lines = [f"{name} = {index + 0.5}" for index, name in enumerate(linearity.UNITS[bench]) if name != skip]
     (path / linearity.FIGURES_FILE).write_text("\n".join(lines) + "\n")
+    (path / "cells.spice").write_text(core)
+    if calculated:
+        (path / linearity.CALCULATED_CELLS).write_text(core)
+    if bench == "compression_sweep_low":
+        write_compression(path, levels=range(-40, -3), gain=linear(-4.25), name=bench, gate=True, vdd=VDD)
+    return path
+
+
+def write_all(run, corners=("tt", "ff"), **options):
+    for corner in corners:
+        for bench in linearity.UNITS:
+            write_figures(run, bench, corner, **options)
+
+
+def read_csv(path):
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
 
 
 def test_summary_table(tmp_path):
     run = tmp_path / "run"
-    for corner in ("tt", "ff"):
-        write_figures(run, "twotone", corner)
-        write_figures(run, "compression", corner)
-    out = tmp_path / "linearity.csv"
-    linearity.summary(run, out)
-    with out.open() as handle:
-        rows = list(csv.DictReader(handle))
-    assert list(rows[0]) == ["corner", "bench", "figure", "value", "unit", "netlist", "run"]
-    assert len(rows) == 2 * (len(linearity.UNITS["twotone"]) + len(linearity.UNITS["compression"]))
-    iip3 = next(row for row in rows if row["corner"] == "tt" and row["figure"] == "iip3_dbm")
-    assert (iip3["bench"], iip3["value"], iip3["unit"], iip3["netlist"]) == ("twotone", "0.5", "dBm", "extracted + R")
+    write_all(run)
+    out, levels = tmp_path / "linearity.csv", tmp_path / "levels.csv"
+    linearity.summary(run, out, levels)
+    rows = read_csv(out)
+    assert list(rows[0]) == ["corner", "mode", "bench", "figure", "value", "unit", "netlist", "run"]
+    assert len(rows) == 2 * sum(len(units) for units in linearity.UNITS.values())
+    iip3 = next(row for row in rows if row["corner"] == "tt" and row["bench"] == "twotone" and row["figure"] == "iip3_dbm")
+    assert (iip3["mode"], iip3["value"], iip3["unit"], iip3["netlist"]) == ("high", "0.5", "dBm", "extracted + R")
     assert iip3["run"] == str(run / "spec" / "twotone" / "tt")
-    p1db = next(row for row in rows if row["corner"] == "ff" and row["figure"] == "p1db_dbm")
-    assert (p1db["bench"], p1db["unit"]) == ("compression", "dBm")
+    below = next(row for row in rows if row["corner"] == "ff" and row["bench"] == "compression_0g9"
+                 and row["figure"] == "p1db_dbm")
+    assert (below["mode"], below["unit"]) == ("high", "dBm")
+    low = {row["figure"]: row for row in rows if row["corner"] == "tt" and row["bench"] == "twotone_low"}
+    assert low["iip3_dbm"]["mode"] == "low"
+    largest = next(row for row in rows if row["corner"] == "ff" and row["figure"] == "vgd1_limit_tone_dbm")
+    assert (largest["mode"], largest["bench"], largest["unit"]) == ("low", "compression_sweep_low", "dBm")
+
+    steps = read_csv(levels)
+    assert list(steps[0]) == ["corner", "mode", "bench", "tone_dbm", "gain_db", "vg1_peak", "vgd1_peak", "netlist", "run"]
+    assert len(steps) == 2 * 37
+    step = next(row for row in steps if row["corner"] == "tt" and abs(float(row["tone_dbm"]) + 10) < 0.01)
+    assert float(step["gain_db"]) == pytest.approx(-4.25, abs=0.005)
+    assert float(step["vg1_peak"]) == pytest.approx(GATE_DC + GATE_RATIO * 0.1, abs=0.002)
+    assert float(step["vgd1_peak"]) == pytest.approx(VDD - GATE_DC + (GATE_RATIO - DRAIN_RATIO) * 0.1, abs=0.002)
+    assert (step["mode"], step["netlist"]) == ("low", "extracted + R")
+
+
+def test_summary_names_the_schematic(tmp_path):
+    run = tmp_path / "run"
+    write_all(run, corners=("tt",), core=SCHEMATIC_CORE)
+    out = tmp_path / "linearity.csv"
+    linearity.summary(run, out, tmp_path / "levels.csv")
+    assert {row["netlist"] for row in read_csv(out)} == {"schematic + R"}
+    for bench in linearity.UNITS:
+        (run / "spec" / bench / "tt" / linearity.CALCULATED_CELLS).unlink()
+    linearity.summary(run, out, tmp_path / "levels.csv")
+    assert {row["netlist"] for row in read_csv(out)} == {"schematic"}
 
 
 def test_summary_with_a_corner_or_figure_missing_fails(tmp_path):
     run = tmp_path / "run"
-    write_figures(run, "twotone", "tt")
-    write_figures(run, "twotone", "ff")
-    write_figures(run, "compression", "tt")
+    write_all(run, corners=("tt",))
+    for bench in linearity.UNITS:
+        if bench != "compression":
+            write_figures(run, bench, "ff")
+    out, levels = tmp_path / "out.csv", tmp_path / "levels.csv"
     with pytest.raises(MeasureError, match="corners differ"):
-        linearity.summary(run, tmp_path / "out.csv")
+        linearity.summary(run, out, levels)
     write_figures(run, "compression", "ff", skip="p1db_dbm")
     with pytest.raises(MeasureError, match="no 'p1db_dbm'"):
-        linearity.summary(run, tmp_path / "out.csv")
+        linearity.summary(run, out, levels)
     (run / "spec" / "compression" / "ff" / linearity.FIGURES_FILE).unlink()
     with pytest.raises(MeasureError, match="missing file"):
-        linearity.summary(run, tmp_path / "out.csv")
+        linearity.summary(run, out, levels)
+
+
+def test_summary_without_a_bench_or_its_netlist_fails(tmp_path):
+    run = tmp_path / "run"
+    write_all(run, corners=("tt",))
+    (run / "spec" / "twotone_low" / "tt" / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cells.spice: missing file"):
+        linearity.summary(run, tmp_path / "out.csv", tmp_path / "levels.csv")
+    shutil.rmtree(run / "spec" / "compression_0g9")
+    with pytest.raises(MeasureError, match="the compression_0g9 bench did not run"):
+        linearity.summary(run, tmp_path / "out.csv", tmp_path / "levels.csv")

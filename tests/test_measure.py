@@ -219,6 +219,36 @@ def test_wake_post(tmp_path):
     assert result.returncode != 0 and "wake_3.txt: missing file" in result.stderr
 
 
+def gain_step_record(tau_low, tau_high, rise=1.5e-6, fall=3.0e-6, stop=4.5e-6):
+    generator = np.random.default_rng(11)
+    t = np.sort(np.concatenate([np.linspace(0, stop, 4501), generator.uniform(0, stop, 3000)]))
+    gs = np.interp(t, [0, rise - 0.5e-9, rise + 0.5e-9, fall - 0.5e-9, fall + 0.5e-9, stop],
+                   [0, 0, 1.8, 1.8, 0, 0])
+    low = np.clip(t - rise, 0, None)
+    high = np.clip(t - fall, 0, None)
+    idd = np.where(t < fall, 0.4e-3 + 6e-3 * np.exp(-low / tau_low), 6.4e-3 - 6e-3 * np.exp(-high / tau_high))
+    g1 = np.where(t < fall, 0.01 + 0.74 * np.exp(-low / tau_low), 0.75 - 0.74 * np.exp(-high / tau_high))
+    return t, idd, g1, gs
+
+
+def test_gain_step_post(tmp_path):
+    # g1 falls to 10 mV, so into low gain needs ln(0.74 / 0.0002) time constants
+    t, idd, g1, gs = gain_step_record(60e-9, 100e-9)
+    write_table(tmp_path / "gain_step.txt", ["time", "idd", "g1", "gs"], t, idd, g1, gs)
+    figures = figures_of(run_post("gain_step", tmp_path))
+    assert figures["gain_step_low_us"] == pytest.approx(0.06 * math.log(0.74 / 0.0002), rel=0.01)
+    assert figures["gain_step_high_us"] == pytest.approx(0.1 * math.log(0.74 / 0.015), rel=0.01)
+    assert figures["gain_step_us"] == figures["gain_step_low_us"]
+    t, idd, g1, gs = gain_step_record(20e-9, 150e-9)
+    write_table(tmp_path / "gain_step.txt", ["time", "idd", "g1", "gs"], t, idd, g1, gs)
+    figures = figures_of(run_post("gain_step", tmp_path))
+    assert figures["gain_step_us"] == figures["gain_step_high_us"]
+    assert figures["gain_step_high_us"] == pytest.approx(0.15 * math.log(0.74 / 0.015), rel=0.01)
+    write_table(tmp_path / "gain_step.txt", ["time", "idd", "g1", "gs"], t, idd, g1, np.zeros_like(t))
+    result = run_post("gain_step", tmp_path)
+    assert result.returncode != 0 and "gain_step.txt" in result.stderr
+
+
 def tone_record(frequency=2.44e9, stop=25e-9):
     generator = np.random.default_rng(3)
     period = 1 / frequency

@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bowvane import measure, model
 from bowvane.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 KNOWN = {"c1": 3.4e-12, "gin": 1e-5, "cin": 30e-15, "ggs": 2e-4, "cgs": 330e-15, "cgd": 80e-15,
          "gm1": 41e-3, "cm1": -110e-15, "gd1": 1.7e-3, "cd1": 140e-15, "gr1": 1 / 220, "cr1": 5e-15,
@@ -144,8 +147,9 @@ def test_s21_error_is_the_worst_in_band_in_either_order():
 
 
 def test_coils_and_fingers(tmp_path):
-    coils = model.read_coils()
-    assert coils["lg"][2] == pytest.approx(7.6e-9) and coils["l2"][2] == pytest.approx(4e-9)
+    coils = model.read_coils(CASES / "macro_gain_step.spice")
+    assert coils["lg"][2] == pytest.approx(7.2e-9) and coils["rlg"][2] == pytest.approx(11.1)
+    assert coils["l2"][2] == pytest.approx(4e-9) and coils["rl2"][2] == pytest.approx(6.13)
     broken = tmp_path / "macro.spice"
     broken.write_text(".subckt bowvane VDD VSS PD RFIN RFOUT\nlg RFIN lgm 6.6n\n.ends bowvane\n")
     with pytest.raises(MeasureError, match="no l2, rl2, rlg"):
@@ -157,3 +161,180 @@ def test_coils_and_fingers(tmp_path):
     assert model.gain_fingers(text) == ["x1", "x7"]
     with pytest.raises(MeasureError, match="gate G2"):
         model.gain_fingers(text.replace("G2 d2", "G1 d1").replace("d2 G2", "d1 G1"))
+
+
+KNOWN_LOW = {"cb": 0.5e-12, "gbi": -2e-5, "cbi": -50e-15, "ggs_off": 1.9e-4, "cgs_off": 190e-15,
+             "cgd_off": 76e-15, "gd1_off": 1e-4, "cd1_off": 68e-15, "gg2_off": 5e-4, "cg2_off": 105e-15,
+             "cgd2_off": 47e-15, "cgs4_off": 63e-15, "gs4_off": 1.5e-4, "cs4_off": 160e-15, "gd2_off": 1.5e-3,
+             "cd2_off": 280e-15, "gba": 7e-5, "cba": 62e-15, "gsw1": 0.04, "csw1": 18e-15, "gbm": 1.5e-4,
+             "cbm": 150e-15, "gsw2": 0.05, "csw2": 47e-15, "gbo": 4e-5, "cbo": 74e-15}
+LOW_NODES = ("v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", "vba", "vbm", "v(rfout)")
+
+
+def solve_bypass(p, w, drive):
+    # the model's network in low gain, driven as the bypass deck drives the transistors
+    index = {name: number for number, name in enumerate(LOW_NODES)}
+    y = np.zeros((len(LOW_NODES), len(LOW_NODES)), complex)
+    b = np.zeros(len(LOW_NODES), complex)
+    jw = 1j * w
+    vin = 1.0 if drive == "input" else 0.0
+
+    def branch(a, c, admittance):
+        for node in (a, c):
+            if node in index:
+                y[index[node], index[node]] += admittance
+        if a in index and c in index:
+            y[index[a], index[c]] -= admittance
+            y[index[c], index[a]] -= admittance
+
+    branch("v(g1)", "rfin", jw * p["c1"])
+    branch("vba", "rfin", jw * p["cb"])
+    b[index["v(g1)"]] += jw * p["c1"] * vin
+    b[index["vba"]] += jw * p["cb"] * vin
+    branch("v(g1)", "ground", p["ggs_off"] + jw * p["cgs_off"])
+    branch("v(g1)", "vd1", jw * p["cgd_off"])
+    branch("vd1", "ground", p["gd1_off"] + jw * p["cd1_off"])
+    branch("vd1", "v(tank)", p["gr1"] + jw * p["cr1"])
+    branch("v(tank)", "ground", p["gt"] + jw * p["ct"] + 1 / (RL2 + jw * L2))
+    branch("vd1", "v(g2)", jw * p["cc"])
+    branch("v(g2)", "ground", p["gg2_off"] + jw * p["cg2_off"])
+    branch("v(g2)", "vd2", jw * p["cgd2_off"])
+    branch("vd2", "ground", p["gd2_off"] + jw * p["cd2_off"])
+    branch("vd2", "v(vs4)", jw * p["cgs4_off"])
+    branch("v(vs4)", "ground", p["gs4_off"] + jw * p["cs4_off"])
+    branch("v(vs4)", "v(rfout)", jw * p["co"])
+    branch("vba", "ground", p["gba"] + jw * p["cba"])
+    branch("vba", "vbm", p["gsw1"] + jw * p["csw1"])
+    branch("vbm", "ground", p["gbm"] + jw * p["cbm"])
+    branch("vbm", "v(rfout)", p["gsw2"] + jw * p["csw2"])
+    branch("v(rfout)", "ground", 1 / model.LOAD_OHM + jw * model.PAD + p["gbo"] + jw * p["cbo"])
+    itank, iout = model.BYPASS_RUNS[drive]
+    b[index["v(tank)"]] += itank
+    b[index["v(rfout)"]] += iout
+    voltages = dict(zip(LOW_NODES, np.linalg.solve(y, b)))
+    voltages["v(rfin)"] = vin
+    voltages["iin"] = (jw * p["c1"] * (vin - voltages["v(g1)"]) + jw * p["cb"] * (vin - voltages["vba"])
+                       + (p["gin"] + jw * p["cin"] + p["gbi"] + jw * p["cbi"]) * vin)
+    voltages["il2"] = voltages["v(tank)"] / (RL2 + jw * L2)
+    return voltages
+
+
+def bypass_runs(p):
+    frequencies = np.linspace(2.30e9, 2.58e9, 15)
+    runs = []
+    for drive in model.BYPASS_RUNS:
+        solved = [solve_bypass(p, 2 * np.pi * frequency, drive) for frequency in frequencies]
+        run = {name: np.array([point[name] for point in solved], complex) for name in model.BYPASS_NODES}
+        run["w"] = 2 * np.pi * frequencies
+        run["itank"], run["iout"] = model.BYPASS_RUNS[drive]
+        runs.append(run)
+    return runs
+
+
+def test_low_gain_fit_recovers_a_known_network():
+    high = dict(KNOWN, gin=1e-5, cin=30e-15)
+    fitted, residuals = model.fit_low_gain(bypass_runs(dict(high, **KNOWN_LOW)), high)
+    for name, value in KNOWN_LOW.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4, abs=1e-18), name
+    assert max(residuals.values()) < 1e-6
+
+
+def test_low_gain_fit_sees_the_switch_and_cb():
+    high = dict(KNOWN, gin=1e-5, cin=30e-15)
+    changed = dict(KNOWN_LOW, gsw1=KNOWN_LOW["gsw1"] / 2, cb=2 * KNOWN_LOW["cb"])
+    fitted, _ = model.fit_low_gain(bypass_runs(dict(high, **changed)), high)
+    assert fitted["gsw1"] == pytest.approx(KNOWN_LOW["gsw1"] / 2, rel=1e-4)
+    assert fitted["gsw2"] == pytest.approx(KNOWN_LOW["gsw2"], rel=1e-4)
+    assert fitted["cb"] == pytest.approx(2 * KNOWN_LOW["cb"], rel=1e-4)
+
+
+def test_bypass_table_needs_the_bypass_nodes(tmp_path):
+    columns = [name for name in model.BYPASS_NODES if name != "vbm"]
+    rows = [" frequency frequency " + " ".join(f"{name} {name}" for name in columns)]
+    rows.append(" ".join(["2.44e9", "0"] + ["1", "0"] * len(columns)))
+    (tmp_path / "bypass_output.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="vbm"):
+        model.read_run(tmp_path, "output", "bypass")
+
+
+CHANNEL = {"beta_off": 0.2, "vth_off": 0.55, "cch_off": 200e-15, "vq_off": 0.6, "vkq_off": model.CHARGE_KNEES[7]}
+
+
+def channel_levels(known, knee, amplitudes=np.linspace(0.2, 1.4, 9)):
+    # the gate swings about VSS and the drain about the supply; the tank and rfin carry what the
+    # laws draw, through gr1 alone at d1 and c1 alone at g1
+    time = np.arange(0, 6.2e-9, 5e-12)
+    phase = 2 * np.pi * model.COMPRESSION_FREQUENCY * time
+    levels = []
+    for amplitude in amplitudes:
+        gate = 0.02 + amplitude * np.sin(phase)
+        drain = 1.8 - 0.6 * amplitude * np.sin(phase) ** 2
+        current = known["beta_off"] * model.drain_law(gate, drain, known["vth_off"], knee)
+        charge = known["cch_off"] * model.charge_law(gate, known["vq_off"], known["vkq_off"])
+        level = {"time": time, "vg1": gate, "vd1": drain, "vtank": drain + current / KNOWN["gr1"],
+                 "vin": gate + charge / KNOWN["c1"], "vg2": 0 * time}
+        level["phasors"] = {name: model.tone(level, level[name]) for name in ("vin", "vg1", "vd1", "vtank", "vg2")}
+        levels.append(level)
+    return levels
+
+
+def test_channel_fit_recovers_known_laws():
+    knee = 0.0672
+    p = {"c1": KNOWN["c1"], "gr1": KNOWN["gr1"], "cr1": 0.0, "cc": 0.0}
+    low = {name: 0.0 for name in ("cgd_off", "gd1_off", "cd1_off", "ggs_off", "cgs_off")}
+    fitted, miss = model.fit_channel(channel_levels(CHANNEL, knee), p, low, knee)
+    assert fitted["vth_off"] == pytest.approx(CHANNEL["vth_off"], abs=1e-6)
+    assert fitted["vq_off"] == pytest.approx(CHANNEL["vq_off"], abs=1e-6)
+    assert fitted["vkq_off"] == pytest.approx(CHANNEL["vkq_off"], rel=1e-6)
+    assert fitted["beta_off"] == pytest.approx(CHANNEL["beta_off"], rel=1e-3)
+    assert fitted["cch_off"] == pytest.approx(CHANNEL["cch_off"], rel=1e-3)
+    assert fitted["vk_off"] == knee and miss < 1e-3
+    # the drain current's sign is the law's: a drive that returns current fails
+    reversed_levels = channel_levels(dict(CHANNEL, beta_off=-0.2), knee)
+    with pytest.raises(MeasureError, match="negative"):
+        model.fit_channel(reversed_levels, p, low, knee)
+
+
+def test_channel_levels_must_grow(tmp_path):
+    time = np.arange(0, 6.2e-9, 5e-12)
+    phase = 2 * np.pi * model.COMPRESSION_FREQUENCY * time
+    for number in range(model.CHANNEL_LEVELS):
+        amplitude = 0.2 + 0.15 * number if number != 4 else 0.1
+        table = np.column_stack([time] + [amplitude * np.sin(phase)] * 5)
+        np.savetxt(tmp_path / f"bypass_compression_{number}", table, header="time vin vg1 vd1 vtank vg2",
+                   comments=" ")
+    with pytest.raises(MeasureError, match="does not grow"):
+        model.read_channel_levels(tmp_path)
+    (tmp_path / "bypass_compression_8").write_text(" time vin vg1 vd1 vtank\n 0 0 0 0 0\n")
+    with pytest.raises(MeasureError, match="vg2"):
+        model.read_channel_levels(tmp_path)
+
+
+def test_knee_follows_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model.corner_knee() == pytest.approx(2 * 1.3 * 300.15 / 11604.5, rel=1e-4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert model.corner_knee() == pytest.approx(2 * 1.3 * 233.15 / 11604.5, rel=1e-4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.corner_knee()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError, match="not set"):
+        model.corner_knee()
+
+
+def test_wrapper_joins_the_model_at_twelve_nodes(tmp_path):
+    text = model.macro_wrapper({"cb": 4e-13}, CASES / "macro_gain_step.spice")
+    lines = text.splitlines()
+    assert lines[0] == ".model bowvane_fit bowvane_core cb=4e-13"
+    assert "ncore VDD VSS PD GS RFINC TANK RFOUT bowvane_fit" in lines
+    assert not any(line.split()[:1] and line.split()[0].lower().startswith("x") for line in lines)
+    assert any(line.startswith("lg RFIN lgm 7.2n") for line in lines)
+    eleven = tmp_path / "eleven.spice"
+    eleven.write_text((CASES / "macro_gain_step.spice").read_text().replace(" PD GS RFINC", " PD RFINC"))
+    with pytest.raises(MeasureError, match="twelve nodes"):
+        model.macro_wrapper({}, eleven)
+    other = tmp_path / "other.spice"
+    other.write_text((CASES / "macro_gain_step.spice").read_text().replace("RFOUT bowvane_rf", "RFOUT bowvane_ref"))
+    with pytest.raises(MeasureError, match="twelve nodes"):
+        model.macro_wrapper({}, other)

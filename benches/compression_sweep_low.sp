@@ -1,0 +1,59 @@
+bowvane compression in low gain: a 2.44 GHz tone from -40 to -4 dBm through 50 ohm into 50 ohm, pd held low, gs held high
+.include circuits/bowvane.spice
+
+vdd vdd 0 {vdd}
+
+* pd held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+* gs held high through a kit inverter
+vgsin gsin 0 0
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
+* the tone behind 50 ohm, set by the control loop
+vsource source 0 sin(0 0 2.44g)
+rsource source rfin 50
+cpadin rfin 0 150f
+xdut vdd 0 pd gs rfin rfout bowvane
+cpadout rfout 0 150f
+rload rfout 0 50
+
+* trapezoidal, which keeps a tone's amplitude where gear damps it
+.option method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rfout source xdut.g1 xdut.xrf.d1
+set frequency = 2.44e9
+
+* as in the compression_low bench: 20 periods after 4 ns, the time steps left to the error control
+set settle = 4e-9
+set periods = 20
+let stop = $settle + $periods/$frequency + 50e-12
+
+* 1 dB steps from the operating point
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37
+  let level = -41 + $index
+  let amplitude = sqrt(8*50*1e-3*10^(level/10))
+  alter @vsource[sin] = [ 0 $&amplitude $frequency ]
+  tran 10n $&stop
+  let vout = v(rfout)
+  let vsrc = v(source)
+  let vg1 = v(xdut.g1)
+  let vd1 = v(xdut.xrf.d1)
+  wrdata compression_sweep_low_{$index}.txt vout vsrc vg1 vd1
+  destroy all
+end
+
+echo "frequency = $frequency" > compression_sweep_low.txt
+echo "t0 = $settle" >> compression_sweep_low.txt
+echo "periods = $periods" >> compression_sweep_low.txt
+echo "runs = $index" >> compression_sweep_low.txt
+* the supply, against which m1's gate-drain voltage is judged
+let supply = @vdd[dc]
+echo "vdd = $&supply" >> compression_sweep_low.txt
+.endc
+.end

@@ -1,0 +1,48 @@
+bowvane model block in low gain: the off input stage under a 2.44 GHz tone at rfin, 0.2 to 1.4 V
+* the macro's blocks without the gate coil, gs held high; each level starts again from the
+* operating point
+
+.param level=0.2
+
+vdd vdd 0 {vdd}
+
+* pd held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+* gs held high through a kit inverter
+vgsin gsin 0 0
+xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
+
+xref vdd 0 pd iref bowvane_ref
+xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
+xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+l2 tank l2m {l2}
+rl2 l2m vdd {rl2}
+cpadout rfout 0 150f
+rload rfout 0 50
+
+vin rfin 0 dc 0 sin(0 {level} 2.44g)
+
+* trapezoidal keeps the tone's amplitude at these steps, as in the function bench
+.option method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rfin g1 xrf.d1 tank g2
+* 0.2 to 1.4 V in steps of 0.15
+foreach number 0 1 2 3 4 5 6 7 8
+  alterparam level={0.2+0.15*$number}
+  reset
+  tran 5p 6.2n 0 5p
+  let vin = v(rfin)
+  let vg1 = v(g1)
+  let vd1 = v(xrf.d1)
+  let vtank = v(tank)
+  let vg2 = v(g2)
+  wrdata bypass_compression_$number vin vg1 vd1 vtank vg2
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+Gain step
+=========
+
+GS selects low gain when high. The amplifier is then bypassed by a series path inside the RF
+core, from RFINC (the node between Lg and C1) through Cb, a first series switch, a shunt switch
+to VSS, a second series switch, to RFOUT. Cb comes first, so that no switch diffusion sees the
+swing at RFINC, and it resonates with Lg once the off amplifier's shunt capacitance at RFINC
+(C1 in series with M1's gate) and at RFOUT (Co in series with VS4) is counted. In high gain the
+series switches are open and the shunt switch grounds the middle node, so that the off path
+couples RFOUT back to RFINC less than the amplifier's own reverse isolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Drive
+   * - Cb (xcb)
+     - MIM, 15 by 15 um, about 0.5 pF
+     - none
+   * - series switches (xsw1, xsw2)
+     - 40 um each, eight 5 um fingers
+     - each from its own minimum inverter (low1, low2) through one 6.9 kohm unit of RB
+   * - shunt switch (xsh)
+     - 40 um, eight 5 um fingers
+     - from high through one 6.9 kohm unit of RB
+
+The core decodes its own switch drive, so PD overrides GS next to the switches: low is GS and not
+PD, high is its inverse. The bias block forms off, PD or GS, which holds G2 and VBN at VSS, VBP at
+VDD and the trim amplifier's output at VDD, and resets the wake one-shot. M1 is turned off from
+its replica side: xmlow pulls g1r to VSS and G1 follows through R2's 20.8 kohm, which takes
+under 0.3 dB of the bypass's input power where a 1 kohm switch on G1 would take about 1 dB. M2's
+drain is held low by xm2low beside xm2off. The reference and the bias keep running, so low gain
+draws 0.36 mA at tt. When GS falls the one-shot fires as on PD falling and closes the bypass
+switches across R2 and RB2, so the return to high gain is a wake of the RF gates alone.
+
+Each series switch has its own driver. With one gate node for both, RFOUT coupled back to RFINC
+through the gate capacitance of the second switch, the driver's output resistance and the gate
+capacitance of the first, and S12 at 0.1 GHz in high gain rose from -122 to -90 dB. mu at
+0.1 GHz, where both ports reflect almost fully through their DC blocks, fell to 0.9986 (sp
+bench, tt, core schematic). Separate drivers gave -122 dB and 1.008 back.
+
+The low-gain match needs a bypass whose resistance is above 50 ohm, because the off amplifier
+loads RFINC with about 0.25 pF. Series switches of 100 um with Cb of 14 um gave a worst in-band
+S11 of -10.1 dB at tt in low gain, with about 28 ohm seen at RFIN. Switches of 40 um add the
+resistance that the match needs and cost 0.3 to 0.6 dB of S21. The table gives the low gain's
+worst corner for Cb, with 40 um switches (sp_low bench through signoff sim, extraction of the
+drawn core with each Cb plus M1's calculated resistance, five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cb
+     - Worst S11, low gain
+     - Worst S21, low gain
+   * - 14 um
+     - -12.9 dB (sf_cold)
+     - -5.9 dB (ff)
+   * - 14.5 um
+     - -12.6 dB (sf_cold)
+     - -5.8 dB (ss_hot)
+   * - 15 um
+     - -12.2 dB (sf_cold)
+     - -5.8 dB (ss_hot)
+   * - 16 um
+     - -11.4 dB (sf_cold)
+     - -5.7 dB (ss_hot)
+
+The return to low gain is set by G1, which falls through R2 toward a final value of 8 to 20 mV
+and must come within 2% of it. With C1 at 3.2 pF that took 0.79 us at sf_cold (gain_step bench,
+schematic), so C1 is now three units, 2.4 pF, which gave 0.60 us on the schematic and shortened
+the wake at ss from 0.49 to 0.38 us. Lg and C1 were then chosen again with the bypass in place
+(see Input match against the drawn gate).
