@@ -57,6 +57,7 @@ bowvane sizing: m1's two-port and drain load in the macro, typed out by bowvane/
 
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
+vgs gs 0 0
 
 * rfin left open, so that g1 sees m1 with its load and r2
 rrfin rfin 0 1meg

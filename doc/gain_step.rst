@@ -41,11 +41,13 @@ capacitance of the first, and S12 at 0.1 GHz in high gain rose from -122 to -90 
 bench, tt, core schematic). Separate drivers gave -122 dB and 1.008 back.
 
 The low-gain match needs a bypass whose resistance is above 50 ohm, because the off amplifier
-loads RFINC with about 0.25 pF. Series switches of 100 um with Cb of 14 um gave a worst in-band
-S11 of -10.1 dB at tt in low gain, with about 28 ohm seen at RFIN. Switches of 40 um add the
-resistance that the match needs and cost 0.3 to 0.6 dB of S21. The table gives the low gain's
-worst corner for Cb, with 40 um switches (sp_low bench through signoff sim, extraction of the
-drawn core with each Cb plus M1's calculated resistance, five corners).
+loads RFINC with about 0.25 pF. With series switches of 100 um the worst in-band S11 in low gain
+was no better than -10.4 dB at tt for any Cb from 12 to 16 um (sp_low bench, Lg 6.6 nH,
+extraction of the core drawn before the bypass, with the bypass as schematic). Switches of 40 um
+add the resistance that the match needs and cost 0.6 to 0.9 dB of S21 in low gain. The table
+gives the low gain's worst corner for Cb, with 40 um switches (sp_low bench through signoff sim,
+extraction of the drawn core with each Cb plus M1's calculated resistance, five corners except
+where the table says otherwise).
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +56,8 @@ drawn core with each Cb plus M1's calculated resistance, five corners).
      - Worst S11, low gain
      - Worst S21, low gain
    * - 14 um
-     - -12.9 dB (sf_cold)
-     - -5.9 dB (ff)
+     - -12.9 dB (sf_cold), ss_hot not run
+     - -5.9 dB (ff), ss_hot not run
    * - 14.5 um
      - -12.6 dB (sf_cold)
      - -5.8 dB (ss_hot)
