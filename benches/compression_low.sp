@@ -30,8 +30,8 @@ save rfout source xdut.g1 xdut.xrf.d1
 set frequency = 2.44e9
 
 * the operating point is the settled low-gain state, and the gain settles within 2 ns of the
-* tone's start, so 20 periods follow 4 ns; the 10 ns print step sets no limit under the error
-* control's 20 to 30 ps steps, and the run goes 50 ps past the window
+* tone's start, so 20 periods follow 4 ns; the run goes 50 ps past the window so that the
+* last step's rounding cannot cut it
 set settle = 4e-9
 set periods = 20
 let stop = $settle + $periods/$frequency + 50e-12
@@ -41,7 +41,7 @@ foreach index 1 2
   let level = -70 + 30*$index
   let amplitude = sqrt(8*50*1e-3*10^(level/10))
   alter @vsource[sin] = [ 0 $&amplitude $frequency ]
-  tran 10n $&stop
+  tran 10p $&stop 0 10p
   let vout = v(rfout)
   let vsrc = v(source)
   let vg1 = v(xdut.g1)

@@ -29,7 +29,7 @@ set wr_vecnames
 save rfout source xdut.g1 xdut.xrf.d1
 set frequency = 2.44e9
 
-* as in the compression_low bench: 20 periods after 4 ns, the time steps left to the error control
+* as in the compression_low bench: 20 periods after 4 ns
 set settle = 4e-9
 set periods = 20
 let stop = $settle + $periods/$frequency + 50e-12
@@ -39,7 +39,7 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let level = -41 + $index
   let amplitude = sqrt(8*50*1e-3*10^(level/10))
   alter @vsource[sin] = [ 0 $&amplitude $frequency ]
-  tran 10n $&stop
+  tran 10p $&stop 0 10p
   let vout = v(rfout)
   let vsrc = v(source)
   let vg1 = v(xdut.g1)

@@ -1,4 +1,4 @@
-bowvane model block in low gain: the off input stage under a 2.44 GHz tone at rfin, 0.2 to 1.4 V
+bowvane model block in low gain: the off input stage and the bypass under a 2.44 GHz tone at rfin, 0.2 to 1.4 V
 * the macro's blocks without the gate coil, gs held high; each level starts again from the
 * operating point
 
@@ -31,7 +31,7 @@ vin rfin 0 dc 0 sin(0 {level} 2.44g)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfin g1 xrf.d1 tank g2
+save rfin g1 xrf.d1 tank g2 xrf.bpa xrf.bpm vs4 rfout
 * 0.2 to 1.4 V in steps of 0.15
 foreach number 0 1 2 3 4 5 6 7 8
   alterparam level={0.2+0.15*$number}
@@ -42,7 +42,11 @@ foreach number 0 1 2 3 4 5 6 7 8
   let vd1 = v(xrf.d1)
   let vtank = v(tank)
   let vg2 = v(g2)
-  wrdata bypass_compression_$number vin vg1 vd1 vtank vg2
+  let vba = v(xrf.bpa)
+  let vbm = v(xrf.bpm)
+  let vs4 = v(vs4)
+  let vout = v(rfout)
+  wrdata bypass_compression_$number vin vg1 vd1 vtank vg2 vba vbm vs4 vout
 end
 .endc
 .end

@@ -25,14 +25,42 @@ CORE = "bowvane_rf"
 MODEL_BENCH = "model"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-LINEARITY_HEADER = ["corner", "bench", "figure", "value", "unit", "netlist", "run"]
+LINEARITY_HEADER = ["corner", "mode", "bench", "figure", "value", "unit", "netlist", "run"]
 PARAMETERS_HEADER = ["name", "value", "unit", "block"]
-IIP3 = "iip3_dbm"
-LINEARITY_SHOWN = [("gain_db", "Gain (dB)"), ("iip3_dbm", "IIP3 (dBm)"), ("im3_slope", "IM3 slope"),
-                   ("oip3_dbm", "OIP3 (dBm)"), ("p1db_dbm", "Input P1dB (dBm)"), ("op1db_dbm", "Output P1dB (dBm)")]
+
+# modes, the benches that judge each, and what the rows of each call it
+MODES = {"high": "high gain", "low": "low gain"}
+STEP = "step"
+STEP_BENCHES = ("gain_step",)
+SWEEP_BENCHES = {"high": "sp", "low": "sp_low"}
+NOISE_BENCHES = {"high": "noise", "low": "noise_low"}
+GAIN_ROWS = {"high": "s21", "low": "s21_low"}
+BESIDE_BAND = [("s21_0g9_db", "0.9 GHz"), ("s21_1g8_db", "1.8 GHz"), ("s21_db", "2.44 GHz"),
+               ("s21_5g5_db", "5.5 GHz")]
+
+# linearity columns of each mode, as bench, figure and title
+LINEARITY_SHOWN = {
+    "high": [("twotone", "gain_db", "Gain (dB)"), ("twotone", "iip3_dbm", "IIP3 (dBm)"),
+             ("twotone", "im3_slope", "IM3 slope"), ("twotone", "oip3_dbm", "OIP3 (dBm)"),
+             ("compression", "p1db_dbm", "Input P1dB (dBm)"), ("compression", "op1db_dbm", "Output P1dB (dBm)"),
+             ("compression_0g9", "gain_db", "Gain at 0.9 GHz (dB)"),
+             ("compression_0g9", "p1db_dbm", "Input P1dB at 0.9 GHz (dBm)")],
+    "low": [("twotone_low", "gain_db", "Gain (dB)"), ("twotone_low", "iip3_dbm", "IIP3 (dBm)"),
+            ("twotone_low", "im3_slope", "IM3 slope"), ("twotone_low", "oip3_dbm", "OIP3 (dBm)"),
+            ("compression_sweep_low", "tone_max_dbm", "Top input (dBm)"),
+            ("compression_sweep_low", "gain_drop_db", "Gain drop at top (dB)"),
+            ("compression_sweep_low", "vgd1_peak", "M1 peak VGD at top (V)"),
+            ("compression_sweep_low", "vgd1_limit_tone_dbm", "Largest input within VDD + 0.2 V (dBm)")],
+}
+TWO_TONE = ("twotone", "iip3_dbm")
+VGD_LIMIT = ("compression_sweep_low", "vgd1_limit")
+VGD_LIMIT_TONE = ("compression_sweep_low", "vgd1_limit_tone_dbm")
+VGD_MARGIN_V = 0.2
+VGD_TOLERANCE_V = 1e-4
 
 PLOT_SPAN = (2.0e9, 2.9e9)
 WAKE_WINDOW_US = (-0.1, 1.5)
+GAIN_STEP_WINDOW_US = (-0.1, 1.3)
 PLOT_INCHES = (6.0, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 60_000
@@ -42,6 +70,7 @@ PORTS = {
     "VDD": ("supply", "1.62 to 1.98 V"),
     "VSS": ("supply", "ground"),
     "PD": ("input", "power-down, CMOS level of VDD, high = off"),
+    "GS": ("input", "gain step, CMOS level of VDD, high = low gain, overridden by PD"),
     "RFIN": ("input", "RF input, 50 ohm, on the package side of Lg"),
     "RFOUT": ("output", "source-follower output into 50 ohm, DC blocked"),
 }
@@ -49,7 +78,10 @@ PORTS = {
 PLOTS = {
     "sparameters": "datasheet_sparameters.png",
     "noise": "datasheet_noise.png",
+    "sparameters_low": "datasheet_sparameters_low.png",
+    "noise_low": "datasheet_noise_low.png",
     "wake": "datasheet_wake.png",
+    "gain_step": "datasheet_gain_step.png",
 }
 
 
@@ -109,6 +141,31 @@ def specs_of(config, path):
                 f"{shown(path)}: a [[spec]] row lacks its name or a BENCH.NAME figure")
         require("min" in spec or "max" in spec, f"{shown(path)}: row {spec['name']} has neither min nor max")
     return specs
+
+
+def spec_named(specs, name):
+    found = [spec for spec in specs if spec["name"] == name]
+    require(len(found) == 1, f"{len(found)} [[spec]] rows named {name}, expected 1")
+    return found[0]
+
+
+def row_mode(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench in STEP_BENCHES:
+        return STEP
+    if spec["name"].endswith("_low") or bench.endswith("_low"):
+        return "low"
+    return "high"
+
+
+def log_of(config, bench):
+    # signoff keeps a command's output in command.log and a deck's post script's in post.log
+    found = [entry for entry in config.get("bench", []) if entry.get("name") == bench]
+    require(len(found) == 1, f"{len(found)} [[bench]] entries named {bench}, expected 1")
+    if "command" in found[0]:
+        return "command.log"
+    require("post" in found[0], f"bench {bench} has neither a command nor a post script that prints its figures")
+    return "post.log"
 
 
 # sign-off run
@@ -204,10 +261,25 @@ def worst_index(values, low=None, high=None):
     return margins.index(min(margins))
 
 
-def worst_corner(values, sense):
+def worst_corner(values, spec):
     corners = list(values)
-    picked = measure.worst([values[corner] for corner in corners], sense)
-    return corners[[values[corner] for corner in corners].index(picked)]
+    return corners[worst_index([values[corner] for corner in corners], spec.get("min"), spec.get("max"))]
+
+
+def printed(config, run, bench, corner, names):
+    # the figures that a bench printed at a corner; other lines of its log are notes
+    path = run_folder(run, bench, corner) / log_of(config, bench)
+    figures = {}
+    for number, line in enumerate(measure.read_text(path).splitlines(), start=1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        require(name not in figures, f"{shown(path)}:{number}: '{name}' printed twice")
+        figures[name] = measure.parse_number(value, f"{shown(path)}:{number}")
+    missing = [name for name in names if name not in figures]
+    require(not missing, f"{shown(path)}: no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
 
 
 def nominal_values(values, row, corners):
@@ -251,6 +323,12 @@ def ports_section():
     lines = ["## Ports", "",
              f"The ports are those of the subcircuit bowvane in {shown(TOP)}, in this order.", ""]
     lines += table(["Port", "Direction", "Description"], [(port, *PORTS[port]) for port in ports])
+    lines += ["", "PD and GS select the mode as below. PD overrides GS, so the power-down current holds with GS "
+              "at either level.", ""]
+    lines += table(["PD", "GS", "Mode", "Amplifier", "Bias"],
+                   [("low", "low", "high gain", "on, bypass open", "on"),
+                    ("low", "high", "low gain", "off, bypassed from RFINC to RFOUT", "on"),
+                    ("high", "low or high", "power-down", "off", "off")])
     return lines, coils
 
 
@@ -266,38 +344,50 @@ def conditions_section(corners):
     return lines + table(["Corner", "Process", "Supply", "Temperature", "Resistors", "Capacitors"], rows)
 
 
+def result_row(run, spec, names, values, status, labels):
+    bench = spec["figure"].split(".")[0]
+    entries = [entry for entry in values if entry["row"] == spec["name"]]
+    low, high = spec.get("min"), spec.get("max")
+    cells = []
+    for corner in names:
+        here = [entry["value"] for entry in entries if entry["where"].split()[0] == corner]
+        cells.append(number(here[worst_index(here, low, high)]) if here else "")
+    strays = {entry["where"] for entry in entries if entry["where"].split()[0] not in names}
+    require(not strays, f"values.csv: row {spec['name']} at {', '.join(sorted(strays))}, not a corner")
+    worst = entries[worst_index([entry["value"] for entry in entries], low, high)]
+    found = set()
+    for entry in entries:
+        if bench == MODEL_BENCH:
+            found.add("model")
+            continue
+        folder = run_folder(run, bench, entry["where"])
+        if folder not in labels:
+            labels[folder] = netlist_label(folder)
+        found.add(labels[folder])
+    about = spec.get("about", "")
+    require(about in status, f"{shown(Path(run) / 'spec' / 'table.md')}: no row '{about}'")
+    name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+    row = [name, limit_text(spec), *cells, f"{number(worst['value'])} ({worst['where']})",
+           ", ".join(sorted(found)), status_words(status[about])]
+    return row, [name, bench, about]
+
+
 def results_section(run, specs, corners, values, status):
     names = [corner["name"] for corner in corners]
     missing = [spec["name"] for spec in specs if not any(entry["row"] == spec["name"] for entry in values)]
     require(not missing, f"{shown(Path(run) / 'spec' / 'values.csv')}: no values for {', '.join(missing)}")
     labels = {}
-    rows, descriptions = [], []
-    for spec in specs:
-        bench = spec["figure"].split(".")[0]
-        entries = [entry for entry in values if entry["row"] == spec["name"]]
-        low, high = spec.get("min"), spec.get("max")
-        cells = []
-        for corner in names:
-            here = [entry["value"] for entry in entries if entry["where"].split()[0] == corner]
-            cells.append(number(here[worst_index(here, low, high)]) if here else "")
-        strays = {entry["where"] for entry in entries if entry["where"].split()[0] not in names}
-        require(not strays, f"values.csv: row {spec['name']} at {', '.join(sorted(strays))}, not a corner")
-        worst = entries[worst_index([entry["value"] for entry in entries], low, high)]
-        found = set()
-        for entry in entries:
-            if bench == MODEL_BENCH:
-                found.add("model")
-                continue
-            folder = run_folder(run, bench, entry["where"])
-            if folder not in labels:
-                labels[folder] = netlist_label(folder)
-            found.add(labels[folder])
-        about = spec.get("about", "")
-        require(about in status, f"{shown(Path(run) / 'spec' / 'table.md')}: no row '{about}'")
-        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
-        rows.append([name, limit_text(spec), *cells, f"{number(worst['value'])} ({worst['where']})",
-                     ", ".join(sorted(found)), status_words(status[about])])
-        descriptions.append([name, bench, about])
+    groups = {mode: [] for mode in (*MODES, STEP)}
+    descriptions = []
+    for mode in groups:
+        for spec in specs:
+            if row_mode(spec) == mode:
+                row, about = result_row(run, spec, names, values, status, labels)
+                groups[mode].append(row)
+                descriptions.append(about)
+    empty = [mode for mode, rows in groups.items() if not rows]
+    require(not empty, f"no [[spec]] row judges {', '.join(empty)}")
+    header = ["Row", "Limit", *names, "Worst", "Netlist", "Status"]
     lines = ["## Results", "",
              "Each figure comes from the folder spec/BENCH/WHERE of the sign-off run named in the first line. "
              "A row with mismatch samples shows its worst sample at each corner, and the worst column names "
@@ -305,50 +395,149 @@ def results_section(run, specs, corners, values, status):
              "folder. In \"extracted\" the core is signoff's capacitance-only extraction of the drawn layout, "
              "and \"extracted + R\" adds M1's calculated gate and source resistance to it. The reference and "
              "the bias are schematics in every run. The status is signoff's verdict on the row, and stretch "
-             "rows gate nothing.", ""]
-    lines += table(["Row", "Limit", *names, "Worst", "Netlist", "Status"], rows)
-    lines += ["", *table(["Row", "Bench", "Description"], descriptions)]
+             "rows gate nothing.", "",
+             "### High gain", "",
+             "Every bench of these rows holds GS low, so the bypass is present and open. The power-down "
+             "row holds PD high as well.", ""]
+    lines += table(header, groups["high"])
+    lines += ["", "### Low gain", "",
+              "These rows run with GS high. The power-down row of low gain holds PD high as well.", ""]
+    lines += table(header, groups["low"])
+    lines += ["", "### Gain step", "",
+              "The gain step is timed on GS rising into low gain and on GS falling back to high gain. Both "
+              "edges are judged, and the worse one is shown.", ""]
+    lines += table(header, groups[STEP])
+    lines += ["", "### Rows", "", "Each row is made by the bench named below.", ""]
+    lines += table(["Row", "Bench", "Description"], descriptions)
     return lines
 
 
+def beside_band_section(config, run, corners):
+    names = [corner["name"] for corner in corners]
+    rows = []
+    sweeps = []
+    for mode, bench in SWEEP_BENCHES.items():
+        found = {corner: printed(config, run, bench, corner, [name for name, _ in BESIDE_BAND])
+                 for corner in names}
+        labels = sorted({netlist_label(run_folder(run, bench, corner)) for corner in names})
+        for name, frequency in BESIDE_BAND:
+            rows.append((MODES[mode], frequency, *(number(found[corner][name]) for corner in names),
+                         ", ".join(labels)))
+        sweeps.append(f"spec/{bench}/CORNER")
+    lines = ["### S21 beside the band", "",
+             "S21 in dB below and above the band comes from the same 0.1 to 20 GHz sweeps as the rows at "
+             f"2.44 GHz, as the benches print it in {listed(sweeps)} of the sign-off run. The figure at 2.44 GHz "
+             "is repeated for reference. These figures are not judged against a limit.", ""]
+    return lines + table(["Mode", "Frequency", *names, "Netlist"], rows)
+
+
 def read_linearity(path):
-    path, rows = read_rows(path, LINEARITY_HEADER)
+    # columns are found by name, and every column must be one that is read
+    path = Path(path)
+    rows = list(csv.reader(io.StringIO(measure.read_text(path))))
+    header = rows[0]
+    require(sorted(header) == sorted(LINEARITY_HEADER) and len(set(header)) == len(header),
+            f"{shown(path)}: columns are {','.join(header)}, expected {','.join(LINEARITY_HEADER)} in any order")
     entries = []
-    for line, row in rows:
-        entry = dict(zip(LINEARITY_HEADER, row))
-        require(all(entry[key] for key in ("corner", "bench", "figure", "netlist", "run")),
-                f"{shown(path)}:{line}: an empty field")
+    seen = {}
+    for line, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        require(len(row) == len(header), f"{shown(path)}:{line}: {len(row)} fields, expected {len(header)}")
+        entry = dict(zip(header, row))
+        require(all(entry[key] for key in LINEARITY_HEADER if key != "unit"), f"{shown(path)}:{line}: an empty field")
+        require(entry["mode"] in MODES,
+                f"{shown(path)}:{line}: mode '{entry['mode']}' is none of {', '.join(MODES)}")
+        require(seen.setdefault(entry["bench"], entry["mode"]) == entry["mode"],
+                f"{shown(path)}:{line}: bench {entry['bench']} in mode {entry['mode']} and in {seen[entry['bench']]}")
         entry["value"] = measure.parse_number(entry["value"], f"{shown(path)}:{line}")
         entries.append(entry)
+    require(entries, f"{shown(path)}: header but no rows")
     return entries
 
 
-def linearity_section(path, run, values):
-    entries = read_linearity(path)
-    transistors = [entry for entry in entries if entry["corner"] == "tt" and entry["figure"] == IIP3]
-    require(transistors, f"{shown(path)}: no {IIP3} at tt")
-    model = [entry for entry in values if entry["row"] == "model_iip3" and entry["where"] == "tt"]
-    require(model, f"{shown(Path(run) / 'spec' / 'values.csv')}: no model_iip3 at tt")
-    lines = ["## Linearity", "",
-             f"IIP3 and input 1 dB compression on the transistors come from {shown(path)}. Each corner's "
-             "figures name the runs that made them, and a figure that the file lacks is left blank.", ""]
-    corners = list(dict.fromkeys(entry["corner"] for entry in entries))
+def linearity_runs(path, entries):
+    # summary names each corner's run folder as RUN/spec/BENCH/CORNER
+    roots = set()
+    for entry in entries:
+        folder = Path(entry["run"])
+        require(folder.parts[-3:] == ("spec", entry["bench"], entry["corner"]),
+                f"{shown(path)}: run {entry['run']} of {entry['bench']} at {entry['corner']} "
+                "is not a folder spec/BENCH/CORNER")
+        roots.add(str(folder.parents[2]))
+    return sorted(roots)
+
+
+def linearity_table(path, entries, mode, names):
+    # one row for each corner, each figure found exactly once
+    found = {}
+    for entry in entries:
+        if entry["mode"] == mode:
+            key = (entry["corner"], entry["bench"], entry["figure"])
+            require(key not in found, f"{shown(path)}: {entry['figure']} of {entry['bench']} at "
+                                      f"{entry['corner']} given twice")
+            found[key] = entry
+    corners = [corner for corner in names if any(key[0] == corner for key in found)]
+    require(corners, f"{shown(path)}: no figures in {MODES[mode]}")
     rows = []
     for corner in corners:
-        # the first entry of a figure wins, so the two-tone bench's gain is shown
-        found = {}
-        for entry in entries:
-            if entry["corner"] == corner:
-                found.setdefault(entry["figure"], entry)
-        runs = sorted({entry["run"] for entry in found.values()})
-        rows.append((corner, *(number(found[name]["value"]) if name in found else "" for name, _ in LINEARITY_SHOWN),
-                     found[next(iter(found))]["netlist"], ", ".join(runs)))
-    lines += table(["Corner", *(title for _, title in LINEARITY_SHOWN), "Netlist", "Runs"], rows)
-    lines += ["", "The model's IIP3 at tt stands beside the transistors' below.", ""]
-    rows = [("transistors", number(entry["value"]), entry["unit"], entry["netlist"], entry["run"])
-            for entry in transistors]
-    rows.append(("model", number(model[0]["value"]), model[0]["unit"], "model",
-                 shown(run_folder(run, MODEL_BENCH, "tt"))))
+        cells, labels = [], set()
+        for bench, figure, _ in LINEARITY_SHOWN[mode]:
+            require((corner, bench, figure) in found, f"{shown(path)}: no {figure} of {bench} at {corner}")
+            entry = found[(corner, bench, figure)]
+            cells.append(number(entry["value"]))
+            labels.add(entry["netlist"])
+        rows.append((corner, *cells, ", ".join(sorted(labels))))
+    lines = table(["Corner", *(title for _, _, title in LINEARITY_SHOWN[mode]), "Netlist"], rows)
+    return lines, found, corners
+
+
+def linearity_section(path, run, values, corners):
+    entries = read_linearity(path)
+    names = [corner["name"] for corner in corners]
+    strays = sorted({entry["corner"] for entry in entries} - set(names))
+    require(not strays, f"{shown(path)}: {', '.join(strays)} not among the configuration's corners")
+    roots = linearity_runs(path, entries)
+    model = [entry for entry in values if entry["row"] == "model_iip3" and entry["where"] == "tt"]
+    require(model, f"{shown(Path(run) / 'spec' / 'values.csv')}: no model_iip3 at tt")
+
+    high, found_high, _ = linearity_table(path, entries, "high", names)
+    transistors = found_high.get(("tt", *TWO_TONE))
+    require(transistors, f"{shown(path)}: no {TWO_TONE[1]} of {TWO_TONE[0]} at tt")
+    low, found_low, low_corners = linearity_table(path, entries, "low", names)
+
+    # the low-gain ceiling is stated against vdd + 0.2 v, so the sweep's limit must be that
+    supply = {corner["name"]: corner["vdd"] for corner in corners}
+    ceilings = {}
+    for corner in low_corners:
+        limit = found_low.get((corner, *VGD_LIMIT))
+        require(limit, f"{shown(path)}: no {VGD_LIMIT[1]} of {VGD_LIMIT[0]} at {corner}")
+        require(abs(limit["value"] - supply[corner] - VGD_MARGIN_V) <= VGD_TOLERANCE_V,
+                f"{shown(path)}: {VGD_LIMIT[1]} at {corner} is {number(limit['value'])} V, "
+                f"not VDD + {number(VGD_MARGIN_V)} V = {number(supply[corner] + VGD_MARGIN_V)} V")
+        ceilings[corner] = found_low[(corner, *VGD_LIMIT_TONE)]["value"]
+    lowest = min(ceilings, key=ceilings.get)
+
+    lines = ["## Linearity", "",
+             f"Two-tone IIP3 and compression on the transistors come from {shown(path)}, which gathers the "
+             f"folders spec/BENCH/CORNER of the linearity run in {listed(roots)}. The gain is that of the "
+             "two tones at their lowest level. Each bench runs at 2.44 GHz unless its column names another "
+             "frequency.", "",
+             "### High gain", ""]
+    lines += high
+    lines += ["", "### Low gain", "",
+              "The low-gain compression sweep gives the gain drop at its top input in place of a 1 dB "
+              "compression point. In low gain M1 is held off at VSS with its drain at VDD, so its gate-drain "
+              "voltage is the supply plus the gate swing that C1 couples from RFINC. The last column gives the "
+              "largest input at which M1's peak gate-drain voltage stays within "
+              f"VDD + {number(VGD_MARGIN_V)} V. It is {number(ceilings[lowest])} dBm at {lowest}, the least "
+              "over the corners.", ""]
+    lines += low
+    lines += ["", "The model's IIP3 in high gain at tt stands beside the transistors' below.", ""]
+    rows = [("transistors", number(transistors["value"]), transistors["unit"], transistors["netlist"],
+             transistors["run"]),
+            ("model", number(model[0]["value"]), model[0]["unit"], "model",
+             shown(run_folder(run, MODEL_BENCH, "tt")))]
     return lines + table(["Source", "IIP3", "Unit", "Netlist", "Run"], rows)
 
 
@@ -403,10 +592,10 @@ def band(axes):
     axes.grid(True, color="0.8", linewidth=0.5)
 
 
-def sparameter_plot(pyplot, run, corners):
+def sparameter_plot(pyplot, run, bench, corners):
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=PLOT_INCHES)
     for corner, style in zip(corners, ("-", "--")):
-        path = run_folder(run, "sp", corner) / "sp.s2p"
+        path = run_folder(run, bench, corner) / "sp.s2p"
         network = measure.read_network(path)
         inside = in_span(network.f, path)
         gigahertz = network.f[inside] / 1e9
@@ -417,14 +606,13 @@ def sparameter_plot(pyplot, run, corners):
         axes.set_ylabel(name)
     top.legend(fontsize=8)
     bottom.set_xlabel("frequency (GHz)")
-    data = plot_bytes(pyplot, figure)
-    return data
+    return plot_bytes(pyplot, figure)
 
 
-def noise_plot(pyplot, run, corners):
+def noise_plot(pyplot, run, bench, corners):
     figure, axes = pyplot.subplots(figsize=PLOT_INCHES)
     for corner, style in zip(corners, ("-", "--")):
-        path = run_folder(run, "noise", corner) / "noise_wide.txt"
+        path = run_folder(run, bench, corner) / "noise_wide.txt"
         columns = measure.read_table(path, "frequency")
         frequencies = measure.real_column(columns, "frequency", path)
         inoise = measure.real_column(columns, "inoise_spectrum", path)
@@ -435,25 +623,21 @@ def noise_plot(pyplot, run, corners):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("NF (dB), 50 ohm source")
     axes.legend(fontsize=8)
-    data = plot_bytes(pyplot, figure)
-    return data
+    return plot_bytes(pyplot, figure)
 
 
-def worst_sequence(folder):
-    path = folder / "post.log"
-    text = measure.read_text(path)
-    times = {int(number): measure.parse_number(value, shown(path)) for number, value in
-             re.findall(r"^wake_(\d)_us = (\S+)$", text, re.M)}
-    require(sorted(times) == [1, 2, 3], f"{shown(path)}: no wake_1_us to wake_3_us")
+def worst_sequence(config, run, corner):
+    times = printed(config, run, "wake", corner, [f"wake_{number}_us" for number in (1, 2, 3)])
+    times = {number: times[f"wake_{number}_us"] for number in (1, 2, 3)}
     return max(times, key=times.get), times
 
 
-def wake_plot(pyplot, run, corners):
+def wake_plot(pyplot, config, run, corners):
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=PLOT_INCHES)
     sequences = {}
     for corner, style in zip(corners, ("-", "--")):
         folder = run_folder(run, "wake", corner)
-        sequence, times = worst_sequence(folder)
+        sequence, times = worst_sequence(config, run, corner)
         sequences[corner] = sequence
         path = folder / f"wake_{sequence}.txt"
         columns = measure.read_table(path, "time")
@@ -474,46 +658,107 @@ def wake_plot(pyplot, run, corners):
         axes.set_ylabel(name)
     top.legend(fontsize=8)
     bottom.set_xlabel("time after PD falls (us)")
-    data = plot_bytes(pyplot, figure)
-    return data, sequences
+    return plot_bytes(pyplot, figure), sequences
+
+
+def gs_edges(t, gs, path):
+    # the bench raises gs once and lowers it once, so any other count means another record
+    high = gs.max()
+    require(high > 0, f"{shown(path)}: gs never goes high")
+    above = gs >= high / 2
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    require(rising.size == 1 and falling.size == 1 and rising[0] < falling[0],
+            f"{shown(path)}: gs rises {rising.size} and falls {falling.size} times, expected once each, "
+            "rising first")
+    return [float(measure.crossing_time(t, gs, high / 2, index[0])) for index in (rising, falling)]
+
+
+def gain_step_plot(pyplot, config, run, corners):
+    figure, axes = pyplot.subplots(2, 2, sharex="col", sharey="row", figsize=PLOT_INCHES)
+    for corner, style in zip(corners, ("-", "--")):
+        path = run_folder(run, "gain_step", corner) / "gain_step.txt"
+        settled = printed(config, run, "gain_step", corner, ["gain_step_low_us", "gain_step_high_us"])
+        columns = measure.read_table(path, "time")
+        t, idd, g1, gs = (measure.real_column(columns, name, path) for name in ("time", "idd", "g1", "gs"))
+        edges = gs_edges(t, gs, path)
+        settles = (settled["gain_step_low_us"], settled["gain_step_high_us"])
+        for column, (edge, settle) in enumerate(zip(edges, settles)):
+            after = (t - edge) * 1e6
+            window = (after >= GAIN_STEP_WINDOW_US[0]) & (after <= GAIN_STEP_WINDOW_US[1])
+            axes[0, column].plot(after[window], idd[window] * 1e3, style, color="k", label=corner)
+            axes[1, column].plot(after[window], g1[window], style, color="k", label=corner)
+            for row in (0, 1):
+                axes[row, column].axvline(settle, linestyle=":", color="0.4")
+    for column, (title, edge) in enumerate((("GS rises, into low gain", "rises"),
+                                            ("GS falls, into high gain", "falls"))):
+        axes[0, column].set_title(title, fontsize=9)
+        axes[1, column].set_xlabel(f"time after GS {edge} (us)")
+    for row, name in enumerate(("supply current (mA)", "G1 (V)")):
+        axes[row, 0].set_ylabel(name)
+    for item in axes.flat:
+        item.grid(True, color="0.8", linewidth=0.5)
+    axes[0, 1].legend(fontsize=8)
+    return plot_bytes(pyplot, figure)
 
 
 def at_corners(worst):
     return "at tt" if worst == "tt" else f"at tt and at {worst}"
 
 
-def plots_section(run, values, corners, out):
+def extreme(spec, what):
+    if "min" in spec and "max" in spec:
+        return f"{what} nearest its limits"
+    return f"the least {what}" if "min" in spec else f"the greatest {what}"
+
+
+def plots_section(config, run, specs, values, corners, out):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     names = [corner["name"] for corner in corners]
-    s21_corner = worst_corner(nominal_values(values, "s21", names), "min")
-    wake_corner = worst_corner(nominal_values(values, "wake", names), "max")
-    rf_corners = ["tt"] + ([s21_corner] if s21_corner != "tt" else [])
-    wake_corners = ["tt"] + ([wake_corner] if wake_corner != "tt" else [])
-    pictures = {
-        "sparameters": sparameter_plot(pyplot, run, rf_corners),
-        "noise": noise_plot(pyplot, run, rf_corners),
-    }
-    pictures["wake"], sequences = wake_plot(pyplot, run, wake_corners)
+
+    def shown_corners(row):
+        spec = spec_named(specs, row)
+        worst = worst_corner(nominal_values(values, row, names), spec)
+        return spec, worst, ["tt"] + ([worst] if worst != "tt" else [])
+
+    pictures = {}
+    lines = ["## Plots", ""]
+    for mode, suffix in (("high", ""), ("low", "_low")):
+        spec, worst, shown_at = shown_corners(GAIN_ROWS[mode])
+        sweep, noise = SWEEP_BENCHES[mode], NOISE_BENCHES[mode]
+        pictures["sparameters" + suffix] = sparameter_plot(pyplot, run, sweep, shown_at)
+        pictures["noise" + suffix] = noise_plot(pyplot, run, noise, shown_at)
+        records = [f"spec/{sweep}/{corner}/sp.s2p" for corner in shown_at]
+        records += [f"spec/{noise}/{corner}/noise_wide.txt" for corner in shown_at]
+        lines += [f"In {MODES[mode]} the S-parameters and the noise figure are shown {at_corners(worst)}, the "
+                  f"corner with {extreme(spec, 'S21')}, with the band 2.40 to 2.48 GHz shaded. They come from "
+                  f"{listed(records)} of the sign-off run, and the noise figure is that of a 50 ohm source at "
+                  "290 K.", "",
+                  f"![S21 and S11 in {MODES[mode]} against frequency]({PLOTS['sparameters' + suffix]})", "",
+                  f"![NF in {MODES[mode]} against frequency]({PLOTS['noise' + suffix]})", ""]
+
+    _, worst, shown_at = shown_corners("wake")
+    pictures["wake"], sequences = wake_plot(pyplot, config, run, shown_at)
+    records = [f"spec/wake/{corner}/wake_{sequences[corner]}.txt" for corner in shown_at]
+    lines += [f"The wake-up is shown {at_corners(worst)}, the corner with the longest wake, each in the worst "
+              f"of its three PD sequences, from {listed(records)} of the sign-off run. The dotted lines mark "
+              "each run's wake figure.", "",
+              f"![supply current and G1 after PD falls]({PLOTS['wake']})", ""]
+
+    _, worst, shown_at = shown_corners("gain_step")
+    pictures["gain_step"] = gain_step_plot(pyplot, config, run, shown_at)
+    records = [f"spec/gain_step/{corner}/gain_step.txt" for corner in shown_at]
+    lines += [f"The gain step is shown {at_corners(worst)}, the corner with the longest gain step, from "
+              f"{listed(records)} of the sign-off run. Each edge of GS has its own time axis, and the dotted "
+              "lines mark each run's figure for that edge.", "",
+              f"![supply current and G1 after GS rises and falls]({PLOTS['gain_step']})", ""]
+
     require(LAYOUT_PICTURE.is_file(), f"{shown(LAYOUT_PICTURE)}: missing file")
     layout = os.path.relpath(LAYOUT_PICTURE, out)
-    sweeps = [f"spec/sp/{corner}/sp.s2p" for corner in rf_corners]
-    sweeps += [f"spec/noise/{corner}/noise_wide.txt" for corner in rf_corners]
-    records = [f"spec/wake/{corner}/wake_{sequences[corner]}.txt" for corner in wake_corners]
-    lines = ["## Plots", "",
-             f"The S-parameters and the noise figure are shown {at_corners(s21_corner)}, the corner with "
-             f"the least S21, with the band 2.40 to 2.48 GHz shaded. They come from {listed(sweeps)} of the "
-             "sign-off run, and the noise figure is that of a 50 ohm source at 290 K.", "",
-             f"![S21 and S11 against frequency]({PLOTS['sparameters']})", "",
-             f"![NF against frequency]({PLOTS['noise']})", "",
-             f"The wake-up is shown {at_corners(wake_corner)}, the corner with the longest wake, each "
-             f"in the worst of its three PD sequences, from {listed(records)} of the sign-off run. The dotted "
-             "lines mark each run's wake figure.", "",
-             f"![supply current and G1 after PD falls]({PLOTS['wake']})", "",
-             "The drawn core, bowvane_rf, is shown below.", "",
-             f"![bowvane_rf layout]({layout})"]
+    lines += ["The drawn core, bowvane_rf, is shown below.", "", f"![bowvane_rf layout]({layout})"]
     return lines, pictures
 
 
@@ -532,11 +777,17 @@ def report_verdict(run):
 
 def description(coils):
     return ["Bowvane is a SKY130 hard macro for the receiver of a 2.4 GHz ISM radio: a 2.44 GHz low-noise "
-            "amplifier with its own constant-gm bias and a power-down pin. Its input is matched by capacitive "
-            "feedback through the gate-drain capacitance of the input device, with no source-degeneration "
-            f"inductor. The gate coil Lg ({coils['lg']}) and the tank coil L2 ({coils['l2']}) sit outside "
-            "the drawn core and are simulated as lumped inductors with a Q of 10 at 2.44 GHz. The RF core is "
-            "drawn, and the reference and the bias distribution are schematics."]
+            "amplifier with its own constant-gm bias, a power-down pin and a gain step. Its input is matched by "
+            "capacitive feedback through the gate-drain capacitance of the input device, with no "
+            f"source-degeneration inductor. The gate coil Lg ({coils['lg']}) and the tank coil L2 "
+            f"({coils['l2']}) sit outside the drawn core and are simulated as lumped inductors with a Q of 10 "
+            "at 2.44 GHz. The RF core is drawn, and the reference and the bias distribution are schematics.", "",
+            "The gain step takes strong signals. With GS high the amplifier is turned off as in power-down, "
+            "while the reference and the bias keep running, and a series path in the core joins RFINC (the "
+            "node between Lg and C1) to RFOUT through Cb, a series switch, a shunt switch to VSS and a second "
+            "series switch. Cb resonates with Lg, which keeps the input matched in low gain. In high gain "
+            "both series switches are open and the shunt switch grounds the node between them, to keep the "
+            "path's coupling from RFOUT back to RFINC below the amplifier's own reverse isolation."]
 
 
 def build(options):
@@ -562,10 +813,13 @@ def build(options):
     if "corners" in sections:
         section("operating conditions", conditions_section, sections["corners"])
         section("model parameters", model_section, run, sections["corners"])
-    if "values" in sections:
-        section("linearity", linearity_section, options.linearity, run, sections["values"])
+    if {"configuration", "corners"} <= set(sections):
+        section("S21 beside the band", beside_band_section, sections["configuration"], run, sections["corners"])
     if {"values", "corners"} <= set(sections):
-        section("plots", plots_section, run, sections["values"], sections["corners"], Path(options.out))
+        section("linearity", linearity_section, options.linearity, run, sections["values"], sections["corners"])
+    if {"configuration", "rows", "values", "corners"} <= set(sections):
+        section("plots", plots_section, sections["configuration"], run, sections["rows"], sections["values"],
+                sections["corners"], Path(options.out))
     if {"values", "corners", "rows", "status"} <= set(sections):
         section("results", results_section, run, sections["rows"], sections["corners"], sections["values"],
                 sections["status"])
@@ -580,7 +834,8 @@ def build(options):
     lines = [f"Generated by bowvane/datasheet.py from the sign-off run of {shown(config_path)} in {shown(run)} "
              f"(verdict SIGNOFF {verdict}) and from {shown(options.linearity)}. Do not edit.", "",
              "# Bowvane", "", *description(coils), "", *ports, "", *sections["operating conditions"], "",
-             *sections["results"], "", *sections["linearity"], "", *sections["model parameters"], "", *plots]
+             *sections["results"], "", *sections["S21 beside the band"], "", *sections["linearity"], "",
+             *sections["model parameters"], "", *plots]
     return "\n".join(lines) + "\n", pictures
 
 

@@ -19,6 +19,7 @@ DECKS = {
     "compression_0g9": "benches/compression_0g9.sp",
     "twotone_low": "benches/twotone_low.sp",
     "compression_sweep_low": "benches/compression_sweep_low.sp",
+    "compression_low": "benches/compression_low.sp",
 }
 MODES = {"twotone": "high", "compression": "high", "compression_0g9": "high",
          "twotone_low": "low", "compression_sweep_low": "low"}
@@ -324,6 +325,15 @@ def analyse(kind, folder):
     return figures
 
 
+def report(kind, folder, extra=()):
+    # figures.txt is written only once every figure is read, so a failed run leaves none
+    figures = [*analyse(kind, folder), *extra]
+    lines = [f"{name} = {value:.9g}" for name, value in figures]
+    (Path(folder) / FIGURES_FILE).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return figures
+
+
 def simulate(kind):
     folder = resistance.environment_path("SIGNOFF_DIR")
     header = resistance.environment_path("SIGNOFF_HEADER")
@@ -331,14 +341,10 @@ def simulate(kind):
     (folder / FIGURES_FILE).unlink(missing_ok=True)
     cells, fingers, gate_ohm, source_ohm = resistance.calculated_cells(folder, netlist)
     resistance.run_deck(ROOT / DECKS[kind], folder, header, cells)
-    figures = analyse(kind, folder)
     print(f"{kind}: {netlist.name} plus calculated resistance of m1 "
           f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)", file=sys.stderr)
-    figures += [("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm),
-                ("bench_cpu_s", resistance.cpu_seconds())]
-    lines = [f"{name} = {value:.9g}" for name, value in figures]
-    (folder / FIGURES_FILE).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    return report(kind, folder, [("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm),
+                                 ("bench_cpu_s", resistance.cpu_seconds())])
 
 
 def netlist_label(folder):
@@ -394,23 +400,14 @@ def summary(run, out, levels_out):
     return rows, level_rows
 
 
-def post(kind):
-    folder = resistance.environment_path("SIGNOFF_DIR")
-    require(folder.is_dir(), f"SIGNOFF_DIR {folder} is not a folder")
-    for name, value in analyse(kind, folder):
-        print(f"{name} = {value:.9g}")
-
-
 def parse(arguments):
     parser = argparse.ArgumentParser(
         prog="python3 -m bowvane.linearity",
         description="two-tone IIP3 and 1 dB compression of the whole circuit on $SIGNOFF_NETLIST with m1's "
-                    "calculated gate and source resistance, the compression_low row's figures from its deck's "
-                    "output in $SIGNOFF_DIR, or the tables of a finished run")
+                    "calculated gate and source resistance, in either gain, or the tables of a finished run")
     kinds = parser.add_subparsers(dest="kind", required=True)
     for kind in DECKS:
         kinds.add_parser(kind)
-    kinds.add_parser("compression_low")
     table = kinds.add_parser("summary")
     table.add_argument("run", help="the --out folder of signoff sim")
     table.add_argument("out", help="the csv of figures to write")
@@ -424,8 +421,6 @@ def main(arguments=None):
         if options.kind == "summary":
             rows, level_rows = summary(options.run, options.out, options.levels)
             print(f"{options.out}: {len(rows)} figures; {options.levels}: {len(level_rows)} levels")
-        elif options.kind == "compression_low":
-            post(options.kind)
         else:
             simulate(options.kind)
     except MeasureError as error:

@@ -32,14 +32,17 @@ BYPASS_NODES = ("v(rfin)", "v(g1)", "vd1", "v(tank)", "v(g2)", "vd2", "v(vs4)", 
                 "il2")
 DECKS = {"blocks": (RUNS, NODES, ("itank", "igain")), "bypass": (BYPASS_RUNS, BYPASS_NODES, ("itank", "iout"))}
 
-# the bypass compression deck's levels at rfin, 0.2 to 1.4 V in steps of 0.15
+# the bypass compression deck's levels at rfin, 0.2 to 1.4 V in steps of 0.15, and its nodes
 CHANNEL_LEVELS = 9
+CHANNEL_NODES = ("vin", "vg1", "vd1", "vtank", "vg2", "vba", "vbm", "vs4", "vout")
 CHANNEL_SETTLE = 2e-9
 CHANNEL_PERIODS = 9
 # m1's off-state thresholds are searched over this span; the drain current's knee is 2 n kT/q
 # with n = 1.3, and the gate charge's is searched
 THRESHOLDS = np.arange(0.0, 1.2, 0.005)
 CHARGE_KNEES = np.geomspace(0.03, 0.4, 15)
+# the series switches' saturation voltage is searched over this span, in steps of 2.3%
+SATURATIONS = np.geomspace(0.1, 100, 301)
 SLOPE_FACTOR = 1.3
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
@@ -321,7 +324,7 @@ def charge_law(gate, threshold, knee):
 
 def read_channel_levels(folder, levels=CHANNEL_LEVELS):
     # each level's waveforms and their fundamentals in a window of whole periods
-    names = ("vin", "vg1", "vd1", "vtank", "vg2")
+    names = CHANNEL_NODES
     read = []
     for number in range(levels):
         path = folder / f"bypass_compression_{number}"
@@ -396,6 +399,41 @@ def fit_channel(levels, p, low, knee):
     return ({"beta_off": beta, "vth_off": float(threshold), "vk_off": knee, "n_off": SLOPE_FACTOR,
              "cch_off": capacitance, "vq_off": float(charge_threshold), "vkq_off": float(charge_knee)},
             max(current_miss, charge_miss))
+
+
+def switch_law(conductance, drop, saturation):
+    # the part of a series switch's current that the model's law adds to its conductance
+    return conductance * drop * (1 / (1 + np.abs(drop) / saturation) - 1)
+
+
+def fit_switches(levels, p):
+    # the series switches' saturation voltage, against what the linear elements leave of the
+    # fundamental currents at ba, bm and rfout, with the law taken on the transistors' drops.
+    # each level counts by its error over the first switch's drop, an error of admittance
+    w = 2 * np.pi * COMPRESSION_FREQUENCY
+    rfin, ba, bm, s4, out = (np.array([level["phasors"][name] for level in levels])
+                             for name in ("vin", "vba", "vbm", "vs4", "vout"))
+    first = p["gsw1"] + 1j * w * p["csw1"]
+    second = p["gsw2"] + 1j * w * p["csw2"]
+    left = np.concatenate([
+        -(1j * w * p["cb"] * (ba - rfin) + (p["gba"] + 1j * w * p["cba"]) * ba + first * (ba - bm)),
+        -((p["gbm"] + 1j * w * p["cbm"]) * bm + first * (bm - ba) + second * (bm - out)),
+        -(out * (1 / LOAD_OHM + 1j * w * PAD) + 1j * w * p["co"] * (out - s4)
+          + (p["gbo"] + 1j * w * p["cbo"]) * out + second * (out - bm))])
+    weight = np.tile(1 / np.abs(ba - bm), 3)
+    require(np.linalg.norm(left * weight) > 0, "the bypass draws nothing beyond its linear elements")
+
+    saturations = SATURATIONS[:, None]
+    first_law = np.array([tone(level, switch_law(p["gsw1"], level["vba"] - level["vbm"], saturations))
+                          for level in levels]).T
+    second_law = np.array([tone(level, switch_law(p["gsw2"], level["vbm"] - level["vout"], saturations))
+                           for level in levels]).T
+    laws = np.concatenate([first_law, second_law - first_law, -second_law], axis=1)
+    misses = np.linalg.norm((laws - left) * weight, axis=1) / np.linalg.norm(left * weight)
+    best = int(np.argmin(misses))
+    require(0 < best < len(SATURATIONS) - 1,
+            f"the series switches' saturation {SATURATIONS[best]:.3g} V is at the end of the search")
+    return float(SATURATIONS[best]), float(misses[best])
 
 
 def macro_wrapper(parameters, path=MACRO):
@@ -597,7 +635,8 @@ BLOCKS = {"input": ("c1", "gin", "cin", "ggs", "cgs", "cgd", "gm1", "cm1", "gd1"
           "off": ("ggs_off", "cgs_off", "cgd_off", "gd1_off", "cd1_off", "gg2_off", "cg2_off", "cgd2_off", "gd2_off",
                   "cd2_off", "cgs4_off", "gs4_off", "cs4_off"),
           "channel": ("beta_off", "vth_off", "vk_off", "n_off", "cch_off", "vq_off", "vkq_off"),
-          "bypass": ("cb", "gba", "cba", "gsw1", "csw1", "gbm", "cbm", "gsw2", "csw2", "gbi", "cbi", "gbo", "cbo")}
+          "bypass": ("cb", "gba", "cba", "gsw1", "csw1", "gbm", "cbm", "gsw2", "csw2", "vsat_sw", "gbi", "cbi", "gbo",
+                     "cbo")}
 
 
 def write_parameters(folder, parameters):
@@ -635,8 +674,10 @@ def run(folder, header, netlist):
     low, residuals_low = fit_low_gain([read_run(folder, name, "bypass") for name in BYPASS_RUNS], parameters)
     parameters.update(low)
     parameters["ilow"] = measure.read_values(folder / "bypass_op.txt")["ilow"]
-    off_channel, channel_residual = fit_channel(read_channel_levels(folder), parameters, low, corner_knee())
+    channel_levels = read_channel_levels(folder)
+    off_channel, channel_residual = fit_channel(channel_levels, parameters, low, corner_knee())
     parameters.update(off_channel)
+    parameters["vsat_sw"], switch_residual = fit_switches(channel_levels, parameters)
     write_parameters(folder, parameters)
 
     # the model against the whole circuit on transistors
@@ -655,7 +696,8 @@ def run(folder, header, netlist):
     model_nf = measure.noise_figure_db(measure.real_column(noise_columns, "frequency", noise_path),
                                        measure.real_column(noise_columns, "inoise_spectrum", noise_path))
     figures = [("s21_error_db", s21_error_db(model_network, transistors)),
-               ("s21_low_error_db", s21_error_db(model_low, transistors_low)),
+               ("s21_low_error_db", abs(measure.s21_db(model_low) - measure.s21_db(transistors_low))),
+               ("s21_low_band_error_db", s21_error_db(model_low, transistors_low)),
                ("iip3_dbm", two_tone["iip3_dbm"]),
                ("im3_slope", two_tone["im3_slope"]),
                ("model_s21_db", measure.s21_db(model_network)),
@@ -670,7 +712,9 @@ def run(folder, header, netlist):
                ("worst_residual", measure.worst(residuals.values(), "max")),
                ("worst_residual_low", measure.worst(residuals_low.values(), "max")),
                ("channel_residual", channel_residual),
-               ("vth_off_v", off_channel["vth_off"])]
+               ("switch_residual", switch_residual),
+               ("vth_off_v", off_channel["vth_off"]),
+               ("vsat_sw_v", parameters["vsat_sw"])]
     for name, value in figures:
         require(math.isfinite(value), f"{name} is {value}")
     return figures

@@ -61,6 +61,7 @@ parameter real gba = 0, cba = 0;
 parameter real gsw1 = 0.1, csw1 = 0;
 parameter real gbm = 0, cbm = 0;
 parameter real gsw2 = 0.1, csw2 = 0;
+parameter real vsat_sw = 1e3 from (0:inf);
 parameter real gbi = 0, cbi = 0;
 parameter real gbo = 0, cbo = 0;
 parameter real gleak = 1e-9 from (0:inf);
@@ -70,7 +71,7 @@ parameter real rn = 20 from [0:inf);
 parameter real gu = 0 from [0:inf);
 parameter real gcor = 0, ccor = 0;
 
-real on, step, low, a, vn, u, forward, reverse;
+real on, step, low, a, vn, u, forward, reverse, drop1, drop2;
 real ggs_a, cgs_a, cgd_a, gd1_a, cd1_a, gg2_a, cg2_a, cgd2_a, gd2_a, cd2_a, gs4_a, cs4_a;
 
 analog begin
@@ -145,12 +146,17 @@ analog begin
     I(s4, VSS) <+ gs4_a * V(s4, VSS) + ddt(cs4_a * V(s4, VSS));
     I(s4, RFOUT) <+ ddt(co * V(s4, RFOUT));
 
-    // bypass, joined in low gain; the switches' diffusions leak to VSS in either state
+    // bypass, joined in low gain; the switches' diffusions leak to VSS in either state. each
+    // series switch's channel loses conductance with the drop across it, as velocity saturation
+    // does, which is the bypass's own compression; the law is smooth enough at zero drop, since
+    // its conductance there is gsw from either side
+    drop1 = V(ba, bm);
+    drop2 = V(bm, RFOUT);
     I(RFIN, ba) <+ ddt(low * cb * V(RFIN, ba));
     I(ba, VSS) <+ low * gba * V(ba, VSS) + ddt(low * cba * V(ba, VSS)) + gleak * V(ba, VSS);
-    I(ba, bm) <+ low * gsw1 * V(ba, bm) + ddt(low * csw1 * V(ba, bm));
+    I(ba, bm) <+ low * gsw1 * drop1 / (1 + abs(drop1) / vsat_sw) + ddt(low * csw1 * drop1);
     I(bm, VSS) <+ low * gbm * V(bm, VSS) + ddt(low * cbm * V(bm, VSS)) + gleak * V(bm, VSS);
-    I(bm, RFOUT) <+ low * gsw2 * V(bm, RFOUT) + ddt(low * csw2 * V(bm, RFOUT));
+    I(bm, RFOUT) <+ low * gsw2 * drop2 / (1 + abs(drop2) / vsat_sw) + ddt(low * csw2 * drop2);
     I(RFIN, VSS) <+ low * gbi * V(RFIN, VSS) + ddt(low * cbi * V(RFIN, VSS));
     I(RFOUT, VSS) <+ low * gbo * V(RFOUT, VSS) + ddt(low * cbo * V(RFOUT, VSS));
 end
