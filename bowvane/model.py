@@ -54,6 +54,10 @@ COMPRESSION_LEVELS = 9
 
 WAKE_BAND = 0.02
 
+# the low-gain tones of benches/model_compression_low.sp, against the first of which each gain drop is taken
+LOW_TONES_DBM = (-40.0, -10.0, 0.0, 5.0)
+LOW_TONE_TOLERANCE_DB = 0.01
+
 
 def read_coils(path=MACRO):
     # lg, rlg, l2 and rl2 of the macro, which stay outside the model
@@ -624,6 +628,26 @@ def s21_error_db(model, transistors, band=measure.BAND):
     return measure.worst(errors, "max")
 
 
+def low_tone_gains(folder, name="model_compression_low"):
+    _, levels = linearity.tone_levels(folder, name)
+    require(len(levels) == len(LOW_TONES_DBM), f"{len(levels)} tones, the deck has {len(LOW_TONES_DBM)}")
+    for level, tone_dbm in zip(levels, LOW_TONES_DBM):
+        require(abs(level["tone_dbm"] - tone_dbm) <= LOW_TONE_TOLERANCE_DB,
+                f"a tone of {level['tone_dbm']:.4g} dBm, the deck's is {tone_dbm:g} dBm")
+    return [level["gain_db"] for level in levels]
+
+
+def write_low_tones(folder, model_gains, transistor_gains):
+    lines = ["tone_dbm,model_gain_db,transistor_gain_db"]
+    lines += [f"{tone:g},{model:.6f},{transistor:.6f}"
+              for tone, model, transistor in zip(LOW_TONES_DBM, model_gains, transistor_gains)]
+    (folder / "model_compression_low.csv").write_text("\n".join(lines) + "\n")
+
+
+def s21_center_error_db(model, transistors, frequency=measure.CENTER_FREQUENCY):
+    return abs(measure.s21_db(model, frequency) - measure.s21_db(transistors, frequency))
+
+
 UNITS = {"c": "F", "g": "S", "i": "A", "r": "ohm", "v": "V", "t": "s"}
 OWN_UNITS = {"rn": "ohm", "beta_off": "A/V^2", "n_off": ""}
 BLOCKS = {"input": ("c1", "gin", "cin", "ggs", "cgs", "cgd", "gm1", "cm1", "gd1", "cd1", "gr1", "cr1", "gt", "ct",
@@ -686,24 +710,33 @@ def run(folder, header, netlist):
     resistance.run_deck(BENCHES / "model_sp_low.sp", folder, header, macro)
     resistance.run_deck(without_macro(BENCHES / "twotone.sp", folder), folder, header, macro)
     resistance.run_deck(without_macro(BENCHES / "noise.sp", folder), folder, header, macro)
+    resistance.run_deck(without_macro(BENCHES / "model_compression_low.sp", folder), folder, header, macro)
+    model_tones = low_tone_gains(folder)
     model_network = measure.read_network(folder / "model_sp.s2p")
     model_low = measure.read_network(folder / "model_sp_low.s2p")
     transistors = transistor_s21(folder, header, cells)
     transistors_low = transistor_s21(folder, header, cells, "sp_low.sp")
+    resistance.run_deck(BENCHES / "model_compression_low.sp", folder, header, cells)
+    transistor_tones = low_tone_gains(folder)
+    write_low_tones(folder, model_tones, transistor_tones)
+    model_drop, transistor_drop = (gains[0] - gains[1] for gains in (model_tones, transistor_tones))
     two_tone = dict(linearity.twotone_figures(linearity.twotone_levels(folder)))
     noise_path = folder / "noise.txt"
     noise_columns = measure.read_table(noise_path, "frequency")
     model_nf = measure.noise_figure_db(measure.real_column(noise_columns, "frequency", noise_path),
                                        measure.real_column(noise_columns, "inoise_spectrum", noise_path))
     figures = [("s21_error_db", s21_error_db(model_network, transistors)),
-               ("s21_low_error_db", abs(measure.s21_db(model_low) - measure.s21_db(transistors_low))),
+               ("s21_low_error_db", s21_center_error_db(model_low, transistors_low)),
                ("s21_low_band_error_db", s21_error_db(model_low, transistors_low)),
+               ("compression_low_error_db", abs(model_drop - transistor_drop)),
                ("iip3_dbm", two_tone["iip3_dbm"]),
                ("im3_slope", two_tone["im3_slope"]),
                ("model_s21_db", measure.s21_db(model_network)),
                ("transistor_s21_db", measure.s21_db(transistors)),
                ("model_s21_low_db", measure.s21_db(model_low)),
                ("transistor_s21_low_db", measure.s21_db(transistors_low)),
+               ("model_drop_low_db", model_drop),
+               ("transistor_drop_low_db", transistor_drop),
                ("model_s11_max_db", measure.s11_max_db(model_network)),
                ("model_nf_db", model_nf),
                ("blocks_nfmin_db", float(measure.db10(noise_fit["fmin"]))),

@@ -232,5 +232,6 @@ run that covers it.
        0.2 mA.
      - medium
      - M1 is turned off from its replica side, so G1 is held through R2's 20.8 kohm. The low-gain
-       rows ask S21 of -8 to 0 dB and NF of at most 8 dB.
+       rows ask S21 of -8 to 0 dB and NF of at most 8 dB. The reference and the bias keep
+       running, so low gain draws 0.36 mA at tt (idd_low row, commit a10d7d9).
      - nf_low and s21_low rows at ss_hot and every corner; idd_low row at tt

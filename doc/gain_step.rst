@@ -25,6 +25,50 @@ couples RFOUT back to RFINC less than the amplifier's own reverse isolation.
      - 40 um, eight 5 um fingers
      - from high through one 6.9 kohm unit of RB
 
+The low-gain figures below come from the sign-off run on signoff/bowvane.toml of commit a10d7d9
+(sp_low and noise_low benches on the extracted core plus M1's calculated resistance, the others on
+the extracted core, reference and bias as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst
+     - Corner
+   * - S21 at 2.44 GHz
+     - -5.25 dB
+     - -5.76 dB
+     - ss_hot
+   * - S11, 2.40 to 2.48 GHz
+     - -13.58 dB
+     - -12.25 dB
+     - sf_cold
+   * - NF at 2.44 GHz
+     - 2.41 dB
+     - 3.18 dB
+     - ss_hot
+   * - least mu, 0.1 to 20 GHz
+     - 1.0071
+     - 1.0071
+     - tt
+   * - S12 in high gain (isolation)
+     - -58.85 dB
+     - -56.31 dB
+     - sf_cold
+   * - supply current
+     - 0.363 mA
+     -
+     -
+   * - gain step, worse edge
+     - 0.49 us
+     - 0.64 us
+     - sf_cold
+   * - supply current with PD high and GS high
+     - 0.005 uA
+     - 0.45 uA
+     - ff
+
 The core decodes its own switch drive, so PD overrides GS next to the switches: low is GS and not
 PD, high is its inverse. The bias block forms off, PD or GS, which holds G2 and VBN at VSS, VBP at
 VDD and the trim amplifier's output at VDD, and resets the wake one-shot. M1 is turned off from
@@ -73,3 +117,17 @@ and must come within 2% of it. With C1 at 3.2 pF that took 0.79 us at sf_cold (g
 schematic), so C1 is now three units, 2.4 pF, which gave 0.60 us on the schematic and shortened
 the wake at ss from 0.49 to 0.38 us. Lg and C1 were then chosen again with the bypass in place
 (see Input match against the drawn gate).
+
+The open bypass loads RFINC, and through C1 it loads M1's gate. The rezin bench, which measures
+the impedance at G1 with RFIN left open, gives 24.55 ohm where the sizing script's gate model gives
+26.05 ohm, an error of 6.1% against 0.1% with Cb disconnected in a copy of the netlist (rezin
+bench at tt, commit a10d7d9). The sizing script does not model RFINC's load, and the row's limit
+of 20% holds.
+
+Since the gain step the worst sample of the wake_mismatch row is sample 7 at ss, 0.76 us, where the
+worst before was 0.53 us (sample 5), and the other nine samples settle in 0.36 to 0.43 us. In sample
+7 the supply current overshoots to 5.95 mA against a final 5.41 mA and returns over about 0.5 us,
+because the reference itself settles slowly: the voltage across RB falls from 66 mV at 0.1 us after
+PD falls to its final 55.7 mV, and the cascode bias vc rises from 1.06 to 1.10 V over the same time
+(wake bench at ss, sample 7, with the reference's nodes saved, commit a10d7d9). Whether the bias
+block's new devices changed the draw of each sample was not checked. The row's limit of 1 us holds.

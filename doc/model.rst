@@ -64,7 +64,8 @@ continuous time only, so the wake is a state equation and not a timer.
 Low gain
 --------
 
-With GS high the amplifier is off and the bypass joins RFIN to RFOUT, as in the circuit. Each
+With GS high and PD low, a falls to 0 and l rises to 1: the amplifier is off and the bypass joins
+RFIN to RFOUT, as in the circuit, while the bias state b stays at 1, so the supply draws ilow. Each
 element of a device that turns off goes from its value in high gain to a fitted off value,
 x = x_off + (x - x_off) a, so that the model in high gain is the one above.
 
@@ -96,24 +97,42 @@ element of the bypass is scaled by l. A leakage of 1 nS from ba and from bm to V
 nodes defined in high gain. In low gain the model is noiseless but for the coils, so it gives no
 noise figure there.
 
-The bypass's series path hardly compresses. At tt on the extraction its gain from RFINC to RFOUT,
-with RFINC driven by an ideal tone, falls 0.2 dB at 1.4 V, while the macro's gain has fallen 1.2 dB
-at +5 dBm with 1.1 V at RFINC (Results below). The macro's gain falls because the off M1 turns on at the peaks of its gate, which follows RFINC through C1 at about
-0.92. Its drain current pulls d1 down and adds to the gate's admittance through cgd, and its gate
-charge rises, so the match moves. The model carries M1's off-state channel as two smooth laws
-that vanish in high gain. The drain current is ::
+Compression in low gain
+-----------------------
+
+Two effects compress the low-gain path, and the model carries both. The first is the bypass's
+own. Each series switch's channel loses conductance as the drop across it grows, as velocity
+saturation does in a 0.15 um channel, and the model writes its current as ::
+
+    i(ba, bm) = l gsw1 v / (1 + |v| / vsat_sw),  v = V(ba, bm),
+
+and the same with gsw2 from bm to RFOUT. Its conductance at zero drop is gsw from either side, so
+the small-signal fit stands, and the fundamental of the lost current grows as the square of the
+drop, as the transistors' does. The two switches are the same device and share vsat_sw.
+
+The second is the off M1. Its gate follows RFINC through C1 at about 0.92 and turns the channel on
+at the peaks. The drain current pulls d1 down and adds to the gate's admittance through cgd, and
+the gate charge rises, so the match moves. The model carries M1's off-state channel as two smooth
+laws that vanish in high gain. The drain current is ::
 
     i(d1) = (1 - a) beta_off vk^2 (F^2 - R^2) / 2,
     F = ln(1 + exp((V(g1) - vth_off) / vk)),  R = ln(1 + exp((V(g1) - vth_off - n V(d1)) / vk)),
 
 the forward and reverse square laws joined through weak inversion, with vk = 2 n kT/q at the
-corner's temperature and n = 1.3,
-so that the current falls as the peaks pull d1 towards VSS. The gate charge is ::
+corner's temperature and n = 1.3, so that the current falls as the peaks pull d1 towards VSS. The
+gate charge is ::
 
     q(g1) = (1 - a) cch_off vkq ln(1 + exp((V(g1) - vq_off) / vkq)),
 
 which rises more gently, from depletion into inversion. Both are written as charges and currents
 of V(g1) and V(d1) about VSS, since in low gain the model's g1 rests at VSS as M1's gate does.
+
+In the block run at tt (benches/model_bypass_compression.sp, RFINC driven by an ideal tone), the
+transistors' gain from RFINC to RFOUT falls from -12.529 dB at 0.2 V to -12.726 dB at 1.4 V. In a
+plain run of the same deck on the tt model, the model without the switch law (vsat_sw of 1 kV)
+falls only 0.001 dB up to 0.65 V and 0.071 dB at 1.4 V, all of it M1's. With the law it stays
+within 0.004 dB of the transistors up to 0.65 V and within 0.072 dB at 1.4 V, where the
+transistors' M1 rectifies (see Results).
 
 Fit
 ---
@@ -153,7 +172,7 @@ bias as schematics. It never takes the whole circuit's S21, in either gain.
        (ilow from the operating point)
    * - compression sweep in low gain: a 2.44 GHz tone at RFINC at nine levels, 0.2 to 1.4 V
      - benches/model_bypass_compression.sp
-     - beta_off, vth_off, cch_off, vq_off, vkq_off
+     - beta_off, vth_off, cch_off, vq_off, vkq_off, vsat_sw
 
 Each node's current law, over the three driven runs and 15 frequencies from 2.30 to 2.58 GHz, is
 linear in the elements at that node, so each is a least-squares solution taken node by node, from
@@ -168,32 +187,68 @@ amplifier. It takes C1, the pad-side plate, R1, the tank's plate, Cc and Co from
 and solves RFINC, g1, d1, g2, VS4, d2, ba, bm and RFOUT in that order. In high gain each run counts
 alike. In low gain each run counts by its currents at the node, because a node that a run hardly
 moves (g1 in the run driven at RFOUT sits near 20 uV) is set there by couplings too small to matter
-at the ports, and counting that run alike would let them pull the fit. The off channel's laws are
-fitted on the compression sweep at g1 and d1. At each level the part of the node's fundamental
-current that the linear elements leave is set against the fundamental of the model's own law,
-evaluated on the transistors' waveforms of g1 and d1. Each law is linear in its strength (beta_off
-or cch_off), which is a least-squares solution, while its threshold (and the charge's knee) is
-searched. Each level counts by its error over the gate's swing, which is an error of admittance.
+at the ports, and counting that run alike would let them pull the fit.
 
-The bench then simulates the model in the macro through the sp decks of the model in each gain, the
-noise bench and the two-tone bench of ``make linearity`` (2.435 and 2.445 GHz, -60 to -48 dBm a
-tone), whose IIP3 it reads with the same code as the transistors'. It compares the model's S21 with
-that of the whole circuit on transistors, from benches/sp.sp in high gain and from benches/sp_low.sp
-in low gain, on the same netlist. It prints s21_error_db and s21_low_error_db, the worst difference
-over 2.40 to 2.48 GHz in each gain, and iip3_dbm, with the model's S21 in each gain, S11 and NF, the
-blocks' NFmin, the IM3 slope, the worst relative residual of the node fits in each gain, the worst
-relative miss of the off channel's laws and its threshold vth_off. It writes the parameters to
-model_parameters.csv in its run folder. `make model` builds the OSDI file under build/model and runs
-the bench at one corner.
+The laws of both compressions are fitted on the low-gain compression sweep. At each level the part
+of a node's fundamental current that the linear elements leave is set against the fundamental of
+the model's own law, evaluated on the transistors' waveforms. For the off M1 these are g1 and d1.
+Each of its laws is linear in its strength (beta_off or cch_off), which is a least-squares
+solution, while its threshold (and the charge's knee) is searched. For the switches they are ba, bm
+and RFOUT, where the first switch's law leaves ba and enters bm and the second's leaves bm and
+enters RFOUT, and vsat_sw is searched from 0.1 to 100 V in steps of 2.3%. A search that ends at
+either end of its span stops the bench. Each level counts by its error over the gate's swing for
+M1, and over the first switch's drop for the switches, both errors of admittance.
+
+The bench then simulates the model in the macro through the sp decks of the model in each gain,
+benches/model_compression_low.sp, the noise bench and the two-tone bench of ``make linearity``
+(2.435 and 2.445 GHz, -60 to -48 dBm a tone), whose IIP3 it reads with the same code as the
+transistors'. It compares the model's S21 with that of the whole circuit on transistors, from
+benches/sp.sp in high gain and from benches/sp_low.sp in low gain, on the same netlist, and runs
+benches/model_compression_low.sp on both. That deck drives a 2.44 GHz tone through 50 ohm at -40,
+-10, 0 and +5 dBm, with GS high, and reads the gain over 20 periods from 4 ns, as the compression_low
+bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - s21_error_db
+     - model's S21 against the transistors' in high gain, worst over 2.40 to 2.48 GHz (model_s21)
+   * - s21_low_error_db
+     - model's S21 against the transistors' in low gain, at 2.44 GHz (model_s21_low)
+   * - s21_low_band_error_db
+     - the same, worst over 2.40 to 2.48 GHz
+   * - compression_low_error_db
+     - model's gain drop from -40 to -10 dBm in low gain against the transistors'
+   * - model_drop_low_db, transistor_drop_low_db
+     - the two drops
+   * - iip3_dbm, im3_slope
+     - the model's IIP3 and the slope of its IM3 products (model_iip3)
+   * - model_s21_db, transistor_s21_db, model_s21_low_db, transistor_s21_low_db
+     - S21 at 2.44 GHz in each gain
+   * - model_s11_max_db, model_nf_db, blocks_nfmin_db
+     - the model's worst in-band S11 and its NF in high gain, and the blocks' NFmin
+   * - compression_g2_mv, wake_blocks_us
+     - the follower's 1 dB point at G2 and the blocks' wake, both on transistors
+   * - worst_residual, worst_residual_low
+     - worst relative residual of the node fits in each gain
+   * - channel_residual, switch_residual
+     - worst relative miss of the off M1's laws, and the relative miss of the switch law
+   * - vth_off_v, vsat_sw_v
+     - the fitted off threshold and switch saturation voltage
+
+It writes the parameters to model_parameters.csv and the tone gains of both to
+model_compression_low.csv in its run folder. `make model` builds the OSDI file under build/model
+and runs the bench at one corner.
 
 Results
 -------
 
-The figures below come from the model bench at each corner, run by ``signoff sim
-signoff/bowvane.toml model --corner CORNER --samples 0`` on signoff's extraction of the drawn core
-with the bypass plus M1's calculated gate and source resistance, with the reference and bias as
-schematics. tt ran alone and the other four two at a time, all on one extraction. CPU is the
-bench's own time with ngspice's.
+The figures below come from the model bench through signoff sim (``signoff sim
+signoff/bowvane.toml model --corner CORNER --samples 0 -j 1``), one corner at a time, on signoff's
+extraction of the drawn core with the bypass plus M1's calculated gate and source resistance, with
+the reference and bias as schematics. CPU is the bench's own time with ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -201,54 +256,73 @@ bench's own time with ngspice's.
    * - Corner
      - s21_error_db
      - s21_low_error_db
+     - s21_low_band_error_db
      - model S21, low gain
      - transistors' S21, low gain
+     - compression_low_error_db
      - worst residual, low gain
-     - off channel's miss
+     - off M1's miss
+     - switches' miss
      - CPU
    * - tt
      - 0.077 dB
+     - 0.006 dB
      - 0.008 dB
-     - -5.116 dB
-     - -5.111 dB
+     - -5.256 dB
+     - -5.251 dB
+     - 0.003 dB
      - 1.0%
      - 12%
-     - 62 s
+     - 6.2%
+     - 103 s
    * - ss
      - 0.076 dB
+     - 0.002 dB
      - 0.005 dB
-     - -5.088 dB
-     - -5.087 dB
+     - -5.187 dB
+     - -5.185 dB
+     - 0.000 dB
      - 1.0%
      - 14%
-     - 81 s
+     - 16%
+     - 135 s
    * - ss_hot
      - 0.073 dB
-     - 0.012 dB
-     - -5.671 dB
-     - -5.662 dB
+     - 0.010 dB
+     - 0.013 dB
+     - -5.767 dB
+     - -5.757 dB
+     - 0.002 dB
      - 1.8%
      - 16%
-     - 83 s
+     - 15%
+     - 104 s
    * - ff
      - 0.088 dB
-     - 0.012 dB
-     - -5.460 dB
-     - -5.450 dB
+     - 0.009 dB
+     - 0.011 dB
+     - -5.646 dB
+     - -5.637 dB
+     - 0.007 dB
      - 3.5%
      - 13%
-     - 67 s
+     - 6.5%
+     - 120 s
    * - sf_cold
      - 0.063 dB
-     - 0.004 dB
-     - -4.577 dB
-     - -4.575 dB
+     - 0.002 dB
+     - 0.005 dB
+     - -4.671 dB
+     - -4.669 dB
+     - 0.001 dB
      - 1.1%
      - 13%
-     - 76 s
+     - 12%
+     - 119 s
 
-The parameters in low gain at tt from the same run (model_parameters.csv). Fitted elements may come
-out negative where they stand for a difference or for couplings that their node's law leaves out.
+The parameters in low gain at tt and ss_hot from the same runs (model_parameters.csv). Fitted
+elements may come out negative where they stand for a difference or for couplings that their
+node's law leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -256,84 +330,117 @@ out negative where they stand for a difference or for couplings that their node'
    * - Parameter
      - Element
      - tt
-   * - ggs_off, cgs_off
-     - M1's gate with R2, off
-     - 125 uS, 241 fF
-   * - cgd_off
-     - M1's gate to drain, off
-     - 81.2 fF
-   * - gd1_off, cd1_off
-     - M1's drain, off
-     - -64 uS, 121 fF
-   * - gg2_off, cg2_off, cgd2_off
-     - M2's gate pulled to VSS, and to its drain
-     - 492 uS, 119 fF, 50.9 fF
-   * - gd2_off, cd2_off
-     - d2 held low, with the follower's gate
-     - 1.29 mS, 344 fF
-   * - cgs4_off
-     - the off follower's gate to VS4
-     - 73.1 fF
-   * - gs4_off, cs4_off
-     - VS4 with the follower and its sink off
-     - 162 uS, 312 fF
-   * - beta_off, vth_off, vk_off, n_off
-     - M1's off-state drain current
-     - 0.218 A/V^2, 0.58 V, 67.2 mV, 1.3
-   * - cch_off, vq_off, vkq_off
-     - M1's off-state gate charge
-     - 189 fF, 0.56 V, 110 mV
+     - ss_hot
    * - cb
      - Cb
-     - 545 fF
+     - 480 fF
+     - 539 fF
    * - gba, cba
      - ba to VSS
-     - 41.9 uS, 29.4 fF
+     - 42.0 uS, 29.4 fF
+     - 37.5 uS, 32.7 fF
    * - gsw1, csw1
      - first series switch
-     - 52.7 mS, 4.56 fF
+     - 52.7 mS, 4.59 fF
+     - 37.6 mS, 5.82 fF
    * - gbm, cbm
      - bm to VSS, with the off shunt switch
      - 116 uS, 184 fF
+     - 115 uS, 206 fF
    * - gsw2, csw2
      - second series switch
-     - 52.7 mS, 3.53 fF
+     - 52.7 mS, 3.56 fF
+     - 37.6 mS, 4.98 fF
+   * - vsat_sw
+     - the series switches' saturation voltage
+     - 2.19 V
+     - 2.14 V
    * - gbi, cbi
      - change of RFIN's shunt
-     - -7.24 uS, -30.4 fF
+     - -7.13 uS, -30.1 fF
+     - -5.86 uS, -33.4 fF
    * - gbo, cbo
      - change of RFOUT's shunt
-     - 39.6 uS, 63.9 fF
+     - 40.6 uS, 64.0 fF
+     - 37.7 uS, 67.6 fF
+   * - ggs_off, cgs_off
+     - M1's gate with R2, off
+     - 124 uS, 241 fF
+     - 123 uS, 240 fF
+   * - cgd_off
+     - M1's gate to drain, off
+     - 81.1 fF
+     - 78.5 fF
+   * - gd1_off, cd1_off
+     - M1's drain, off
+     - -64.5 uS, 121 fF
+     - -150 uS, 129 fF
+   * - gg2_off, cg2_off, cgd2_off
+     - M2's gate pulled to VSS, and to its drain
+     - 495 uS, 118 fF, 51.2 fF
+     - 320 uS, 110 fF, 59.0 fF
+   * - gd2_off, cd2_off
+     - d2 held low, with the follower's gate
+     - 1.30 mS, 347 fF
+     - 892 uS, 407 fF
+   * - cgs4_off
+     - the off follower's gate to VS4
+     - 73.5 fF
+     - 78.8 fF
+   * - gs4_off, cs4_off
+     - VS4 with the follower and its sink off
+     - 158 uS, 311 fF
+     - 180 uS, 345 fF
+   * - beta_off, vth_off, vk_off, n_off
+     - M1's off-state drain current
+     - 0.218 A/V^2, 0.58 V, 67.2 mV, 1.3
+     - 0.169 A/V^2, 0.585 V, 80.2 mV, 1.3
+   * - cch_off, vq_off, vkq_off
+     - M1's off-state gate charge
+     - 189 fF, 0.56 V, 110 mV
+     - 194 fF, 0.585 V, 132 mV
    * - ilow
      - supply current in low gain
      - 363 uA
+     - 338 uA
 
-The gain of a 2.44 GHz tone through 50 ohm into 50 ohm in low gain, model against transistors, at
-tt on the same netlist, read over 10 periods from 10 ns after the tone starts:
+The gain in low gain through 50 ohm into 50 ohm, model against transistors, from the same runs
+(model_compression_low.csv):
 
 .. list-table::
    :header-rows: 1
 
    * - Tone
-     - Transistors
-     - Model
+     - Transistors, tt
+     - Model, tt
+     - Transistors, ss_hot
+     - Model, ss_hot
    * - -40 dBm
-     - -5.120 dB
-     - -5.124 dB
+     - -5.259 dB
+     - -5.263 dB
+     - -5.767 dB
+     - -5.775 dB
    * - -10 dBm
-     - -5.138 dB
-     - -5.127 dB
+     - -5.277 dB
+     - -5.278 dB
+     - -5.794 dB
+     - -5.800 dB
    * - 0 dBm
-     - -5.262 dB
-     - -5.188 dB
+     - -5.440 dB
+     - -5.392 dB
+     - -5.957 dB
+     - -5.918 dB
    * - +5 dBm
-     - -6.302 dB
-     - -5.807 dB
+     - -6.553 dB
+     - -6.151 dB
+     - -7.014 dB
+     - -6.574 dB
 
 Up to -10 dBm, the level at which the low-gain rows stop, model and transistors agree within
-0.02 dB. Above 0 dBm the model compresses less, 0.55 dB at +5 dBm where the transistors lose
-1.18 dB. At +5 dBm the transistors' G1 settles on average 0.20 V above VSS (0.16 V at 10 ns, 0.20 V
-at 100 ns), and the lifted gate turns M1 on harder at the positive peaks, while the model's g1
-stays within 0.02 V of VSS. On the core's schematic, taking the diffusions of the power-down switch
-and of R2's bypass dummy off G1 leaves the shift as it is (0.27 V at 20 ns against 0.22 V), so it
-comes from M1 itself. The model carries no such rectification.
+0.01 dB, and the model's drop from -40 dBm is 0.015 dB against the transistors' 0.018 dB at tt.
+Most of it is the switches': with vsat_sw set to 1 kV in a plain run of the same deck on the tt
+model, the drop is 0.003 dB. Above 0 dBm the model compresses less, 0.89 dB at +5 dBm where the
+transistors lose 1.29 dB at tt. At +5 dBm the transistors' G1 rectifies: in a plain run of the
+compression_low deck at tt with the +5 dBm tone added, G1 averages 0.35 V over the window against
+0.01 V at -10 dBm, and the lifted gate turns M1 on harder at the positive peaks. The model's g1
+stays at VSS, since the model carries no such rectification.

@@ -55,7 +55,8 @@ parameter real n_off = 1.3 from (0:inf);
 parameter real vq_off = 0.5;
 parameter real vkq_off = 0.1 from (0:inf);
 
-// bypass: cb, series switch, middle node, series switch, and the change of each port's shunt
+// bypass: cb, series switch, middle node, series switch, and the change of each port's shunt;
+// the series switches' saturation voltage sets its compression
 parameter real cb = 0.4e-12;
 parameter real gba = 0, cba = 0;
 parameter real gsw1 = 0.1, csw1 = 0;
@@ -146,10 +147,9 @@ analog begin
     I(s4, VSS) <+ gs4_a * V(s4, VSS) + ddt(cs4_a * V(s4, VSS));
     I(s4, RFOUT) <+ ddt(co * V(s4, RFOUT));
 
-    // bypass, joined in low gain; the switches' diffusions leak to VSS in either state. each
-    // series switch's channel loses conductance with the drop across it, as velocity saturation
-    // does, which is the bypass's own compression; the law is smooth enough at zero drop, since
-    // its conductance there is gsw from either side
+    // bypass, joined in low gain; the switches' diffusions leak to VSS in either state. a series
+    // switch loses conductance with the drop across it, as in velocity saturation: the bypass's
+    // own compression. the kink of abs at zero drop leaves the conductance continuous
     drop1 = V(ba, bm);
     drop2 = V(bm, RFOUT);
     I(RFIN, ba) <+ ddt(low * cb * V(RFIN, ba));

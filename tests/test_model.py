@@ -146,6 +146,13 @@ def test_s21_error_is_the_worst_in_band_in_either_order():
     assert model.s21_error_db(second, first) == pytest.approx(0.3)
 
 
+def test_low_gain_error_is_taken_at_the_centre():
+    first, second = network([30, 20, 20, 20, 30]), network([0, 20.4, 19.9, 20.2, 0])
+    assert model.s21_center_error_db(first, second) == pytest.approx(0.1)
+    assert model.s21_center_error_db(second, first) == pytest.approx(0.1)
+    assert model.s21_error_db(first, second) == pytest.approx(0.4)
+
+
 def test_coils_and_fingers(tmp_path):
     coils = model.read_coils(CASES / "macro_gain_step.spice")
     assert coils["lg"][2] == pytest.approx(7.2e-9) and coils["rlg"][2] == pytest.approx(11.1)
@@ -300,13 +307,14 @@ def test_channel_levels_must_grow(tmp_path):
     phase = 2 * np.pi * model.COMPRESSION_FREQUENCY * time
     for number in range(model.CHANNEL_LEVELS):
         amplitude = 0.2 + 0.15 * number if number != 4 else 0.1
-        table = np.column_stack([time] + [amplitude * np.sin(phase)] * 5)
-        np.savetxt(tmp_path / f"bypass_compression_{number}", table, header="time vin vg1 vd1 vtank vg2",
+        table = np.column_stack([time] + [amplitude * np.sin(phase)] * len(model.CHANNEL_NODES))
+        np.savetxt(tmp_path / f"bypass_compression_{number}", table, header=" ".join(("time",) + model.CHANNEL_NODES),
                    comments=" ")
     with pytest.raises(MeasureError, match="does not grow"):
         model.read_channel_levels(tmp_path)
-    (tmp_path / "bypass_compression_8").write_text(" time vin vg1 vd1 vtank\n 0 0 0 0 0\n")
-    with pytest.raises(MeasureError, match="vg2"):
+    names = [name for name in model.CHANNEL_NODES if name != "vout"]
+    (tmp_path / "bypass_compression_8").write_text(" time " + " ".join(names) + "\n 0" + " 0" * len(names) + "\n")
+    with pytest.raises(MeasureError, match="vout"):
         model.read_channel_levels(tmp_path)
 
 
@@ -338,3 +346,79 @@ def test_wrapper_joins_the_model_at_twelve_nodes(tmp_path):
     other.write_text((CASES / "macro_gain_step.spice").read_text().replace("RFOUT bowvane_rf", "RFOUT bowvane_ref"))
     with pytest.raises(MeasureError, match="twelve nodes"):
         model.macro_wrapper({}, other)
+
+
+def switch_levels(p, saturation, amplitudes=np.linspace(0.2, 1.4, 9)):
+    # sinusoids at ba and rfout; bm, rfin and vs4 are chosen so that every node's fundamental
+    # current balances with the series switches' law in place
+    w = 2 * np.pi * model.COMPRESSION_FREQUENCY
+    time = np.arange(0, 6.2e-9, 5e-12)
+    phase = w * time
+    first = p["gsw1"] + 1j * w * p["csw1"]
+    second = p["gsw2"] + 1j * w * p["csw2"]
+    levels = []
+    for amplitude in amplitudes:
+        level = {"time": time}
+        ba, out = 0.43 * amplitude * np.exp(0.3j), 0.24 * amplitude * np.exp(-0.2j)
+        bm = 0.5 * (ba + out)
+        for _ in range(200):
+            level["vba"], level["vbm"], level["vout"] = (np.real(x * np.exp(1j * phase)) for x in (ba, bm, out))
+            law1 = model.tone(level, model.switch_law(p["gsw1"], level["vba"] - level["vbm"], saturation))
+            law2 = model.tone(level, model.switch_law(p["gsw2"], level["vbm"] - level["vout"], saturation))
+            bm = (first * ba + second * out + law1 - law2) / (p["gbm"] + 1j * w * p["cbm"] + first + second)
+        rfin = ba + ((p["gba"] + 1j * w * p["cba"]) * ba + first * (ba - bm) + law1) / (1j * w * p["cb"])
+        s4 = out + (out * (1 / model.LOAD_OHM + 1j * w * model.PAD + p["gbo"] + 1j * w * p["cbo"])
+                    + second * (out - bm) - law2) / (1j * w * p["co"])
+        level["vin"], level["vs4"] = (np.real(x * np.exp(1j * phase)) for x in (rfin, s4))
+        level["phasors"] = {name: model.tone(level, level[name]) for name in ("vin", "vba", "vbm", "vs4", "vout")}
+        levels.append(level)
+    return levels
+
+
+def test_switch_fit_recovers_the_saturation():
+    p = dict(KNOWN_LOW, co=KNOWN["co"])
+    saturation = model.SATURATIONS[140]
+    fitted, miss = model.fit_switches(switch_levels(p, saturation), p)
+    assert fitted == pytest.approx(saturation, rel=1e-9)
+    assert miss < 1e-3
+    # a switch that does not compress has no saturation in the search
+    with pytest.raises(MeasureError, match="end of the search"):
+        model.fit_switches(switch_levels(p, 1e6), p)
+
+
+def test_switch_law_keeps_the_small_signal_conductance():
+    drops = np.array([-1e-6, 1e-6])
+    assert model.switch_law(0.05, drops, 2.0) == pytest.approx(-0.05 * drops * np.abs(drops) / 2.0, rel=1e-5)
+    # at a drop equal to the saturation voltage the channel carries half its linear current
+    assert model.switch_law(0.05, 2.0, 2.0) == pytest.approx(-0.05)
+
+
+def write_tones(folder, tones_dbm, gains_db):
+    time = np.arange(0, 12.3e-9, 10e-12)
+    phase = 2 * np.pi * 2.44e9 * time
+    for index, (tone_dbm, gain_db) in enumerate(zip(tones_dbm, gains_db), start=1):
+        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10)) * np.sin(phase)
+        out = 0.5 * 10 ** (gain_db / 20) * math.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10)) * np.sin(phase - 0.4)
+        table = np.column_stack([time, out, source])
+        np.savetxt(folder / f"model_compression_low_{index}.txt", table, header="time vout vsrc", comments=" ")
+    (folder / "model_compression_low.txt").write_text(
+        f"frequency = 2.44e9\nt0 = 4e-9\nperiods = 20\nruns = {len(tones_dbm)}\n")
+
+
+def test_low_tone_gains_and_their_table(tmp_path):
+    write_tones(tmp_path, model.LOW_TONES_DBM, [-5.26, -5.28, -5.44, -6.55])
+    gains = model.low_tone_gains(tmp_path)
+    assert gains == pytest.approx([-5.26, -5.28, -5.44, -6.55], abs=1e-6)
+    model.write_low_tones(tmp_path, gains, [-5.25, -5.27, -5.39, -6.15])
+    lines = (tmp_path / "model_compression_low.csv").read_text().splitlines()
+    assert lines[0] == "tone_dbm,model_gain_db,transistor_gain_db"
+    assert lines[4].startswith("5,-6.55") and lines[4].endswith(",-6.150000")
+
+
+def test_low_tones_must_be_the_decks(tmp_path):
+    write_tones(tmp_path, (-40.0, -10.0, 0.0, 4.0), [-5.26] * 4)
+    with pytest.raises(MeasureError, match="4 dBm, the deck's is 5 dBm"):
+        model.low_tone_gains(tmp_path)
+    write_tones(tmp_path, (-40.0, -10.0, 0.0), [-5.26] * 3)
+    with pytest.raises(MeasureError, match="3 tones"):
+        model.low_tone_gains(tmp_path)
