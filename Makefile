@@ -8,7 +8,7 @@ CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all install check test signoff size sp nf wake idd pd startup function crossings model linearity datasheet layout layout-png clean
+.PHONY: all install check test signoff size sp nf wake idd pd startup function low crossings model linearity datasheet layout layout-png clean
 
 all: install signoff
 
@@ -45,6 +45,10 @@ idd pd startup:
 
 function: layout
 	$(SIM) $@ --corner $(CORNER)
+
+# low gain, gs high
+low: layout
+	$(SIM) sp_low noise_low idd_low pd_low gain_step --corner $(CORNER)
 
 # once before the corners close, outside ci
 crossings: layout

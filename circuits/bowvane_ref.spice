@@ -29,10 +29,8 @@ xma1 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 * 10 um against the 80 um of xmcb1 sets equal vds in the 1x and k units
 xmca1 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
-* second 1x unit
 xma2 xa ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode of the second 1x unit
 xmca2 ng vc xa VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 * k unit as four separate fingers of m1. the kit scales a corner's threshold
@@ -49,7 +47,6 @@ xmb1d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 * 80 um in 16 fingers, the density of xlevel, so vc sits one vgs above xb
 xmcb1 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
-* second k unit
 xmb2a xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmb2b xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
@@ -58,7 +55,6 @@ xmb2c xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmb2d xb ng nrb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode of the second k unit
 xmcb2 pg vc xb VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 * rb, ten units of r2 and rb2 in parallel, 693 ohm puts each unit at m1's density
