@@ -53,7 +53,8 @@ low: layout
 # once before the corners close, outside ci
 crossings: layout
 	mkdir -p build/crossings
-	signoff sim $(CROSSINGS) sp noise wake pd startup function --corner $(CROSSING_CORNERS) \
+	signoff sim $(CROSSINGS) sp noise wake pd startup function sp_low noise_low pd_low gain_step \
+		--corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings/run 2>&1 | tee build/crossings/crossings.log
 
 model: layout
