@@ -62,14 +62,15 @@ model: layout
 	openvaf model/bowvane_core.va -o build/model/bowvane_core.osdi
 	$(SIM) model --corner $(CORNER) --samples 0
 
-# two tones and a compression sweep on the whole circuit, outside ci
+# two tones and compression sweeps on the whole circuit in both gains, outside ci
 linearity: layout
 	mkdir -p build/linearity
-	signoff sim linearity/bowvane_linearity.toml twotone compression --corner tt,ff,sf_cold,ss \
+	signoff sim linearity/bowvane_linearity.toml twotone compression compression_0g9 twotone_low compression_sweep_low \
+		--corner tt,ff,sf_cold,ss \
 		--samples 0 -j 4 --out build/linearity/run > build/linearity/linearity.log 2>&1 \
 		|| { cat build/linearity/linearity.log; exit 1; }
 	cat build/linearity/linearity.log
-	$(PYTHON) -m bowvane.linearity summary build/linearity/run build/linearity/linearity.csv
+	$(PYTHON) -m bowvane.linearity summary build/linearity/run build/linearity/linearity.csv build/linearity/levels.csv
 
 # from the last sign-off run and the last linearity run
 datasheet:

@@ -1,4 +1,4 @@
-bowvane two-tone in low gain: 2.435 and 2.445 GHz, -24 to -12 dBm a tone, through 50 ohm into 50 ohm, pd held low, gs held high
+bowvane two-tone in low gain: 2.435 and 2.445 GHz, -21 to -13 dBm a tone, through 50 ohm into 50 ohm, pd held low, gs held high
 .include circuits/bowvane.spice
 
 vdd vdd 0 {vdd}
@@ -31,15 +31,19 @@ save rfout source
 set first = 2.435e9
 set second = 2.445e9
 
-* every product of the tones repeats in 200 ns, their common 5 MHz; the bypass settles within
-* 2 ns, and the run goes 50 ps past the window so that the last step's rounding cannot cut it
+* every product of the tones repeats in 200 ns, their common 5 MHz. the bypass settles within
+* 2 ns, and 400 ns of settling moved no product by more than 0.05 dB at tt. the run goes 50 ps
+* past the window so that the last step's rounding cannot cut it
 set settle = 4e-9
 set window = 200e-9
 let stop = $settle + $window + 50e-12
 
-* from the operating point at each level
-foreach index 1 2 3 4
-  let level = -28 + 4*$index
+* from the operating point at each level, up to two tones of -10 dBm together. the products rise
+* at 2.4 to 2.9 dB/dB here over the corners, and at 2.6 to 2.8 dB/dB from -28 to -19 dBm at tt with
+* reltol 1e-7, so no level reaches a 3:1 line. at -24 dBm the default tolerances put them 1.5 dB
+* above those with reltol 1e-6, so the levels start at -21 dBm
+foreach index 1 2 3 4 5
+  let level = -23 + 2*$index
   let amplitude = sqrt(8*50*1e-3*10^(level/10))
   alter @vtone1[sin] = [ 0 $&amplitude $first ]
   alter @vtone2[sin] = [ 0 $&amplitude $second ]

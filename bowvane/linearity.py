@@ -22,7 +22,7 @@ DECKS = {
     "compression_low": "benches/compression_low.sp",
 }
 MODES = {"twotone": "high", "compression": "high", "compression_0g9": "high",
-         "twotone_low": "low", "compression_sweep_low": "low"}
+         "twotone_low": "low", "compression_sweep_low": "low", "compression_low": "low"}
 FIGURES_FILE = "figures.txt"
 CALCULATED_CELLS = "cells_calc.spice"
 
@@ -31,6 +31,11 @@ FIT_ORDER = 5
 
 # a slope this far from 3 means the levels are off the 3:1 line, and no intercept is drawn
 SLOPE_TOLERANCE = 0.3
+
+# in low gain the tones must pass at 1 dB/dB within this, and the products rise at least this fast
+# to stand clear of the simulator's floor
+FUNDAMENTAL_TOLERANCE = 0.05
+PRODUCT_SLOPE_MIN = 2.0
 
 # the two lowest levels of the sweep must agree this well to count as small-signal
 SMALL_SIGNAL_DB = 0.1
@@ -51,7 +56,9 @@ UNITS = {
     "twotone": TWOTONE_UNITS,
     "compression": COMPRESSION_UNITS,
     "compression_0g9": COMPRESSION_UNITS,
-    "twotone_low": TWOTONE_UNITS,
+    "twotone_low": {"im3_dbc": "dBc", "im3_slope": "", "iip3_level_min_dbm": "dBm",
+                    "iip3_level_max_dbm": "dBm", "fundamental_slope": "", "gain_db": "dB",
+                    "tone_min_dbm": "dBm", "tone_max_dbm": "dBm"},
     "compression_sweep_low": {"gain_db": "dB", "gain_drop_db": "dB", "tone_max_dbm": "dBm",
                               "vg1_peak": "V", "vgd1_peak": "V", "vgd1_limit": "V",
                               "vgd1_limit_tone_dbm": "dBm"},
@@ -166,18 +173,34 @@ def twotone_levels(folder, name="twotone"):
     return levels
 
 
-def intercept(levels, near, far, product):
+def sideband(levels, near, far, product):
     # the product 2 near - far grows as near^2 far, so its input is (2 near + far)/3 on the 3:1 line;
     # each level's intercept sits on the 1:1 line of the near tone and the 3:1 line through the product
     drive = np.array([(2 * level[f"in_{near}"] + level[f"in_{far}"]) / 3 for level in levels])
     gain = np.array([level[f"out_{near}"] - level[f"in_{near}"] for level in levels])
     output = np.array([level[f"out_{product}"] for level in levels])
-    slope = line_slope(drive, output)
     fundamental = line_slope(np.array([level[f"in_{near}"] for level in levels]),
                              np.array([level[f"out_{near}"] for level in levels]))
+    return {"slope": line_slope(drive, output), "fundamental": fundamental,
+            "intercepts": 1.5 * drive - 0.5 * (output - gain),
+            "dbc": np.array([level[f"out_{product}"] - level[f"out_{near}"] for level in levels])}
+
+
+def intercept(levels, near, far, product):
+    side = sideband(levels, near, far, product)
+    slope = side["slope"]
     require(abs(slope - 3) <= SLOPE_TOLERANCE,
             f"the {product} third-order product rises {slope:.3g} dB/dB over the levels, not 3")
-    return float(np.mean(1.5 * drive - 0.5 * (output - gain))), slope, fundamental
+    return float(np.mean(side["intercepts"])), slope, side["fundamental"]
+
+
+def lowest_gain(levels):
+    return float(np.mean([levels[0][f"out_{tone}"] - levels[0][f"in_{tone}"] for tone in ("first", "second")]))
+
+
+def tone_span(levels):
+    tones = [level[f"in_{tone}"] for level in levels for tone in ("first", "second")]
+    return [("tone_min_dbm", min(tones)), ("tone_max_dbm", max(tones))]
 
 
 def twotone_figures(levels):
@@ -185,9 +208,7 @@ def twotone_figures(levels):
     upper, upper_slope, upper_fundamental = intercept(levels, "second", "first", "upper")
     worst = measure.worst([lower, upper], "min")
     slope, fundamental = (lower_slope, lower_fundamental) if worst == lower else (upper_slope, upper_fundamental)
-    # the gain of the two tones at the lowest level
-    gain = float(np.mean([levels[0][f"out_{tone}"] - levels[0][f"in_{tone}"] for tone in ("first", "second")]))
-    tones = [level[f"in_{tone}"] for level in levels for tone in ("first", "second")]
+    gain = lowest_gain(levels)
     return [
         ("iip3_dbm", worst),
         ("iip3_lower_dbm", lower),
@@ -196,8 +217,30 @@ def twotone_figures(levels):
         ("im3_slope", slope),
         ("fundamental_slope", fundamental),
         ("gain_db", gain),
-        ("tone_min_dbm", min(tones)),
-        ("tone_max_dbm", max(tones)),
+        *tone_span(levels),
+    ]
+
+
+def low_twotone_figures(levels):
+    # the bypass's products rise off the 3:1 line, so no intercept is drawn through the levels.
+    # the products at the top level and the intercept that each level reads alone stand instead
+    sides = [sideband(levels, "first", "second", "lower"), sideband(levels, "second", "first", "upper")]
+    for side, product in zip(sides, ("lower", "upper")):
+        require(abs(side["fundamental"] - 1) <= FUNDAMENTAL_TOLERANCE,
+                f"the tones pass at {side['fundamental']:.3g} dB/dB beside the {product} product, not 1")
+        require(side["slope"] >= PRODUCT_SLOPE_MIN,
+                f"the {product} third-order product rises {side['slope']:.3g} dB/dB, under "
+                f"{PRODUCT_SLOPE_MIN:g}, and lies at the simulator's floor")
+    worse = max(sides, key=lambda side: side["dbc"][-1])
+    intercepts = np.minimum(sides[0]["intercepts"], sides[1]["intercepts"])
+    return [
+        ("im3_dbc", float(worse["dbc"][-1])),
+        ("im3_slope", worse["slope"]),
+        ("iip3_level_min_dbm", float(intercepts.min())),
+        ("iip3_level_max_dbm", float(intercepts.max())),
+        ("fundamental_slope", worse["fundamental"]),
+        ("gain_db", lowest_gain(levels)),
+        *tone_span(levels),
     ]
 
 
@@ -310,8 +353,10 @@ def row_figures(levels):
 
 def analyse(kind, folder):
     folder = Path(folder)
-    if kind in ("twotone", "twotone_low"):
+    if kind == "twotone":
         figures = twotone_figures(twotone_levels(folder, kind))
+    elif kind == "twotone_low":
+        figures = low_twotone_figures(twotone_levels(folder, kind))
     elif kind in ("compression", "compression_0g9"):
         figures = compression_figures(compression_levels(folder, kind))
     elif kind == "compression_sweep_low":

@@ -176,9 +176,58 @@ def test_compression_at_the_wrong_frequency_fails(tmp_path):
 def test_low_gain_twotone_reads_its_own_runs(tmp_path):
     write_twotone(tmp_path, name="twotone_low")
     result = figures("twotone_low", tmp_path)
-    assert result["iip3_dbm"] == pytest.approx(power_dbm(INTERCEPT), abs=0.1)
+    # on a 3:1 line every level reads the same intercept, and the top level's products lie
+    # twice the distance to it below the tones
+    assert result["iip3_level_min_dbm"] == pytest.approx(power_dbm(INTERCEPT), abs=0.1)
+    assert result["iip3_level_max_dbm"] == pytest.approx(power_dbm(INTERCEPT), abs=0.1)
+    assert result["im3_dbc"] == pytest.approx(-2 * (power_dbm(INTERCEPT) + 48), abs=0.2)
+    assert result["im3_slope"] == pytest.approx(3, abs=0.02)
+    assert result["gain_db"] == pytest.approx(20, abs=0.02)
+    assert "iip3_dbm" not in result
     (tmp_path / "twotone_low_1.txt").rename(tmp_path / "twotone_1.txt")
     with pytest.raises(MeasureError, match="missing file"):
+        linearity.analyse("twotone_low", tmp_path)
+
+
+def add_product(folder, name, amplitudes_v, frequency=LOWER):
+    # one product of its own size at each level, a floor of the simulator's if all are equal
+    for index, amplitude_v in enumerate(amplitudes_v, start=1):
+        path = folder / f"{name}_{index}.txt"
+        lines = path.read_text().splitlines()
+        rows = [lines[0]]
+        for line in lines[1:]:
+            t, vout, vsrc = (float(word) for word in line.split())
+            rows.append(f"{t:.15e} {vout + amplitude_v * math.cos(2 * math.pi * frequency * t):.15e} {vsrc:.15e}")
+        path.write_text("\n".join(rows) + "\n")
+
+
+def test_low_gain_twotone_off_the_line_reads_each_level(tmp_path):
+    # a second product at the lower sideband that rises at 2 dB/dB, in phase with the cubic's and
+    # as large at the second level, spreads the intercepts read at each level and is still given
+    levels = (-60, -56, -52, -48)
+    write_twotone(tmp_path, name="twotone_low", levels=levels)
+    line = figures("twotone_low", tmp_path)
+    cubic_product = 0.75 * A3 * amplitude(levels[1]) ** 3
+    add_product(tmp_path, "twotone_low", [cubic_product * (amplitude(level) / amplitude(levels[1])) ** 2
+                                          for level in levels])
+    result = figures("twotone_low", tmp_path)
+    assert 2 < result["im3_slope"] < 2.9
+    assert result["im3_dbc"] > line["im3_dbc"]
+    assert result["iip3_level_max_dbm"] - result["iip3_level_min_dbm"] > 1
+    assert result["iip3_level_min_dbm"] < line["iip3_level_min_dbm"] - 3
+
+
+def test_low_gain_twotone_at_the_floor_fails(tmp_path):
+    write_twotone(tmp_path, name="twotone_low", levels=(-80, -76, -72, -68))
+    add_product(tmp_path, "twotone_low", [1e-5] * 4)
+    with pytest.raises(MeasureError, match="simulator's floor"):
+        linearity.analyse("twotone_low", tmp_path)
+
+
+def test_low_gain_twotone_in_compression_fails(tmp_path):
+    # up to the intercept itself the tones compress and pass at well under 1 dB/dB
+    write_twotone(tmp_path, name="twotone_low", levels=(-36, -32, -28, -24))
+    with pytest.raises(MeasureError, match="not 1"):
         linearity.analyse("twotone_low", tmp_path)
 
 
@@ -315,21 +364,31 @@ def test_row_garbled_or_without_the_gate_fails(tmp_path):
         linearity.analyse("compression_low", tmp_path)
 
 
-def test_row_command_prints_from_its_run_folder(tmp_path):
+def test_row_report_writes_its_figures(tmp_path, capsys):
+    write_row(tmp_path)
+    linearity.report("compression_low", tmp_path, [("bench_cpu_s", 1.5)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    written = dict(line.split(" = ") for line in (tmp_path / linearity.FIGURES_FILE).read_text().splitlines())
+    assert printed == written
+    assert float(written["gain_drop_db"]) == pytest.approx(0.5, abs=0.005)
+    assert float(written["bench_cpu_s"]) == 1.5
+    (tmp_path / linearity.FIGURES_FILE).unlink()
+    (tmp_path / "compression_low_1.txt").unlink()
+    with pytest.raises(MeasureError, match="missing file"):
+        linearity.report("compression_low", tmp_path)
+    assert not (tmp_path / linearity.FIGURES_FILE).exists()
+    assert "gain_drop_db" not in capsys.readouterr().out
+
+
+def test_row_command_needs_the_simulation(tmp_path):
+    # the row's figures come from its own run, never from records left in the folder
     write_row(tmp_path)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "bowvane.linearity", "compression_low"], cwd=ROOT,
                             env={**environment, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True,
                             timeout=60)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["gain_drop_db"]) == pytest.approx(0.5, abs=0.005)
-    (tmp_path / "compression_low_1.txt").unlink()
-    result = subprocess.run([sys.executable, "-m", "bowvane.linearity", "compression_low"], cwd=ROOT,
-                            env={**environment, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True,
-                            timeout=60)
     assert result.returncode != 0
-    assert "missing file" in result.stderr
+    assert "SIGNOFF_HEADER is not set" in result.stderr
     assert "gain_drop_db" not in result.stdout
 
 
@@ -432,7 +491,8 @@ def test_summary_table(tmp_path):
                  and row["figure"] == "p1db_dbm")
     assert (below["mode"], below["unit"]) == ("high", "dBm")
     low = {row["figure"]: row for row in rows if row["corner"] == "tt" and row["bench"] == "twotone_low"}
-    assert low["iip3_dbm"]["mode"] == "low"
+    assert (low["im3_dbc"]["mode"], low["im3_dbc"]["unit"]) == ("low", "dBc")
+    assert "iip3_dbm" not in low
     largest = next(row for row in rows if row["corner"] == "ff" and row["figure"] == "vgd1_limit_tone_dbm")
     assert (largest["mode"], largest["bench"], largest["unit"]) == ("low", "compression_sweep_low", "dBm")
 
@@ -484,3 +544,21 @@ def test_summary_without_a_bench_or_its_netlist_fails(tmp_path):
     shutil.rmtree(run / "spec" / "compression_0g9")
     with pytest.raises(MeasureError, match="the compression_0g9 bench did not run"):
         linearity.summary(run, tmp_path / "out.csv", tmp_path / "levels.csv")
+
+
+@pytest.mark.parametrize("kind", sorted(linearity.DECKS))
+def test_deck_writes_what_its_analysis_reads(kind):
+    text = (ROOT / linearity.DECKS[kind]).read_text()
+    assert f"wrdata {kind}_{{$index}}.txt vout vsrc" in text
+    assert f"> {kind}.txt" in text
+
+
+@pytest.mark.parametrize("kind", sorted(linearity.DECKS))
+def test_deck_holds_its_gain(kind):
+    # gs is the kit inverter's output, so a grounded input selects low gain
+    text = (ROOT / linearity.DECKS[kind]).read_text()
+    mode = linearity.MODES[kind]
+    drive = "vgsin gsin 0 0\n" if mode == "low" else "vgsin gsin 0 {vdd}\n"
+    assert drive in text
+    assert "xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1" in text
+    assert "xdut vdd 0 pd gs rfin rfout bowvane" in text
