@@ -165,13 +165,15 @@ LINEARITY_SHOWN = {
     "tt": {"twotone": {"gain_db": 20.85, "iip3_dbm": -24.08, "im3_slope": 2.997, "oip3_dbm": -3.226},
            "compression": {"p1db_dbm": -33.19, "op1db_dbm": -13.35},
            "compression_0g9": {"gain_db": 26.4, "p1db_dbm": -38.2},
-           "twotone_low": {"gain_db": -5.3, "iip3_dbm": 12.1, "im3_slope": 2.98, "oip3_dbm": 6.8},
+           "twotone_low": {"gain_db": -5.3, "tone_max_dbm": -13.0, "im3_dbc": -58.1, "im3_slope": 2.82,
+                           "iip3_level_min_dbm": 14.6, "iip3_level_max_dbm": 16.1},
            "compression_sweep_low": {"tone_max_dbm": -4.0, "gain_drop_db": 0.35, "vgd1_peak": 2.31,
                                      "vgd1_limit": 2.0, "vgd1_limit_tone_dbm": -9.2}},
     "ss": {"twotone": {"gain_db": 17.45, "iip3_dbm": -25.07, "im3_slope": 3.009, "oip3_dbm": -7.617},
            "compression": {"p1db_dbm": -33.8, "op1db_dbm": -17.37},
            "compression_0g9": {"gain_db": 23.9, "p1db_dbm": -37.1},
-           "twotone_low": {"gain_db": -6.6, "iip3_dbm": 11.0, "im3_slope": 3.01, "oip3_dbm": 4.4},
+           "twotone_low": {"gain_db": -6.6, "tone_max_dbm": -13.0, "im3_dbc": -60.9, "im3_slope": 2.66,
+                           "iip3_level_min_dbm": 15.2, "iip3_level_max_dbm": 17.5},
            "compression_sweep_low": {"tone_max_dbm": -4.0, "gain_drop_db": 0.52, "vgd1_peak": 2.2,
                                      "vgd1_limit": 1.82, "vgd1_limit_tone_dbm": -11.5}},
 }
@@ -396,7 +398,7 @@ def test_small_run(tmp_path, capsys):
 
     linear = text[text.index("## Linearity"):text.index("## Model parameters")]
     assert "| tt | 20.85 | -24.08 | 2.997 | -3.226 | -33.19 | -13.35 | 26.4 | -38.2 | extracted + R |" in linear
-    assert "| ss | -6.6 | 11 | 3.01 | 4.4 | -4 | 0.52 | 2.2 | -11.5 | extracted + R |" in linear
+    assert "| ss | -6.6 | -13 | -60.9 | 2.66 | 15.2 | 17.5 | -4 | 0.52 | 2.2 | -11.5 | extracted + R |" in linear
     assert "It is -11.5 dBm at ss, the least over the corners." in linear
     assert "linearity run in build/linearity/run." in linear
     assert "| transistors | -24.08 | dBm | extracted + R | build/linearity/run/spec/twotone/tt |" in linear
