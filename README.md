@@ -152,8 +152,8 @@ whole macro, and the second passes the tests (the measurement tests, then the sa
     make
     make check
 
-`make check` is the test command, and `.ci/run` calls it. On a clean clone of commit a9ec0ba beside
-the shared folder, with an empty HOME, `.ci/run` took 4 min 30 s on 8 cores: 108 tests passed and
+`make check` is the test command, and `.ci/run` calls it. On a clean clone of commit 99a7748 beside
+the shared folder, with an empty HOME, `.ci/run` took 5 min 31 s on 8 cores: 190 tests passed and
 both configurations ended SIGNOFF PASS, with the same figures as the run behind the datasheet.
 
 | Target | Runs |
