@@ -133,14 +133,7 @@ def test_worst_sideband_is_picked(tmp_path, ratio_db, side):
 def test_levels_off_the_third_order_line_fail(tmp_path):
     # a fixed product at the lower sideband rises 0 dB/dB and swamps the cubic's
     write_twotone(tmp_path)
-    for index in range(1, 5):
-        path = tmp_path / f"twotone_{index}.txt"
-        lines = path.read_text().splitlines()
-        rows = [lines[0]]
-        for line in lines[1:]:
-            t, vout, vsrc = (float(word) for word in line.split())
-            rows.append(f"{t:.15e} {vout + 1e-4 * math.cos(2 * math.pi * LOWER * t):.15e} {vsrc:.15e}")
-        path.write_text("\n".join(rows) + "\n")
+    add_product(tmp_path, "twotone", [1e-4] * 4)
     with pytest.raises(MeasureError, match="not 3"):
         linearity.analyse("twotone", tmp_path)
 
