@@ -1,5 +1,6 @@
 bowvane compression: a 2.44 GHz tone from -50 to -22 dBm through 50 ohm into 50 ohm, pd held low
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

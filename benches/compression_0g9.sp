@@ -1,5 +1,6 @@
 bowvane compression below the band: a 0.9 GHz tone from -56 to -28 dBm through 50 ohm into 50 ohm, pd held low
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,6 @@
 bowvane compression in low gain: a 2.44 GHz tone at -40 dBm, then at -10 dBm, through 50 ohm into 50 ohm, pd held low, gs held high
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 
@@ -26,7 +27,7 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfout source xdut.g1 xdut.xrf.d1
+save rfout source xdut.xmacro.g1 xdut.xmacro.xrf.d1
 set frequency = 2.44e9
 
 * the operating point is the settled low-gain state, and the gain settles within 2 ns of the
@@ -44,8 +45,8 @@ foreach index 1 2
   tran 10p $&stop 0 10p
   let vout = v(rfout)
   let vsrc = v(source)
-  let vg1 = v(xdut.g1)
-  let vd1 = v(xdut.xrf.d1)
+  let vg1 = v(xdut.xmacro.g1)
+  let vd1 = v(xdut.xmacro.xrf.d1)
   wrdata compression_low_{$index}.txt vout vsrc vg1 vd1
   destroy all
 end

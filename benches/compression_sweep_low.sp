@@ -1,5 +1,6 @@
 bowvane compression in low gain: a 2.44 GHz tone from -40 to -4 dBm through 50 ohm into 50 ohm, pd held low, gs held high
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 
@@ -26,7 +27,7 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfout source xdut.g1 xdut.xrf.d1
+save rfout source xdut.xmacro.g1 xdut.xmacro.xrf.d1
 set frequency = 2.44e9
 
 * as in the compression_low bench: 20 periods after 4 ns
@@ -42,8 +43,8 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   tran 10p $&stop 0 10p
   let vout = v(rfout)
   let vsrc = v(source)
-  let vg1 = v(xdut.g1)
-  let vd1 = v(xdut.xrf.d1)
+  let vg1 = v(xdut.xmacro.g1)
+  let vd1 = v(xdut.xmacro.xrf.d1)
   wrdata compression_sweep_low_{$index}.txt vout vsrc vg1 vd1
   destroy all
 end

@@ -1,5 +1,6 @@
 bowvane function: wake from pd, then a -30 dBm tone at 2.44 GHz through 50 ohm into 50 ohm
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -27,11 +28,11 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfout source xdut.xrf.d1 xdut.xrf.s1
+save rfout source xdut.xmacro.xrf.d1 xdut.xmacro.xrf.s1
 tran 10n 1.37u
 let vout = v(rfout)
 let vsrc = v(source)
-let vds1 = v(xdut.xrf.d1) - v(xdut.xrf.s1)
+let vds1 = v(xdut.xmacro.xrf.d1) - v(xdut.xmacro.xrf.s1)
 wrdata function.txt vout vsrc vds1
 .endc
 .end

@@ -1,5 +1,6 @@
 bowvane gain step: gs rising into low gain, then falling back to high gain
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -23,10 +24,10 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd#branch gs xdut.g1
+save vdd#branch gs xdut.xmacro.g1
 tran 10n 4.5u
 let idd = -i(vdd)
-let g1 = v(xdut.g1)
+let g1 = v(xdut.xmacro.g1)
 let gs = v(gs)
 wrdata gain_step.txt idd g1 gs
 .endc

@@ -1,5 +1,6 @@
 bowvane supply current in low gain
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

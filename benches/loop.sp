@@ -1,5 +1,6 @@
 bowvane trim loop of m1's bias, voltage then current injected at the trim device's gate
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 .param loop_vz=1 loop_iz=0
 
@@ -25,17 +26,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 100 10g
-let va = v(xdut.xbias.trim)
-let vb = v(xdut.xbias.trim_gate)
-let ia = i(v.xdut.xbias.vtrim_inject)
+let va = v(xdut.xmacro.xbias.trim)
+let vb = v(xdut.xmacro.xbias.trim_gate)
+let ia = v(xdut.xmacro.xbias.trim_sense) - v(xdut.xmacro.xbias.trim)
 wrdata loop_v.txt va vb ia
 alterparam loop_vz=0
 alterparam loop_iz=1
 reset
 ac dec 20 100 10g
-let va = v(xdut.xbias.trim)
-let vb = v(xdut.xbias.trim_gate)
-let ia = i(v.xdut.xbias.vtrim_inject)
+let va = v(xdut.xmacro.xbias.trim)
+let vb = v(xdut.xmacro.xbias.trim_gate)
+let ia = v(xdut.xmacro.xbias.trim_sense) - v(xdut.xmacro.xbias.trim)
 wrdata loop_i.txt va vb ia
 .endc
 .end

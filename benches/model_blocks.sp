@@ -12,9 +12,11 @@ xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 vgsin gsin 0 {vdd}
 xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
 
-xref vdd 0 pd iref bowvane_ref
-xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
-xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+xmacro vdd 0 pd gs rfin tank rfout bowvane_macro
+* inner nodes through zero-volt sources, so that a run drives and reads them as the deck's own
+vg1 g1 xmacro.g1 0
+vg2 g2 xmacro.g2 0
+vvs4 vs4 xmacro.vs4 0
 
 * tank coil with a probe of its current
 l2 tank l2m {l2}
@@ -35,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let vd1 = v(xrf.d1)
+let vd1 = v(xmacro.xrf.d1)
 let id1 = i(vl2)
 let idd = -i(vdd)
 echo "vd1 = $&vd1" > blocks_op.txt
@@ -46,8 +48,8 @@ echo "idd = $&idd" >> blocks_op.txt
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
 wrdata blocks_input.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
 
 * input stage from the tank
@@ -56,8 +58,8 @@ alter itank acmag=1m
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
 wrdata blocks_tank.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
 
 * gain stage and follower from g2
@@ -66,8 +68,8 @@ alter igain acmag=1m
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
 wrdata blocks_gain.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) v(rfout) iin il2
 .endc
 .end

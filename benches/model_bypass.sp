@@ -12,9 +12,11 @@ xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 vgsin gsin 0 0
 xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
 
-xref vdd 0 pd iref bowvane_ref
-xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
-xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+xmacro vdd 0 pd gs rfin tank rfout bowvane_macro
+* inner nodes through zero-volt sources, so that a run drives and reads them as the deck's own
+vg1 g1 xmacro.g1 0
+vg2 g2 xmacro.g2 0
+vvs4 vs4 xmacro.vs4 0
 
 * tank coil with a probe of its current
 l2 tank l2m {l2}
@@ -42,10 +44,10 @@ echo "ilow = $&idd" > bypass_op.txt
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
-let vba = v(xrf.bpa)
-let vbm = v(xrf.bpm)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
+let vba = v(xmacro.xrf.bpa)
+let vbm = v(xmacro.xrf.bpm)
 wrdata bypass_input.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) vba vbm v(rfout) iin il2
 
 * from the tank
@@ -54,10 +56,10 @@ alter itank acmag=1m
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
-let vba = v(xrf.bpa)
-let vbm = v(xrf.bpm)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
+let vba = v(xmacro.xrf.bpa)
+let vbm = v(xmacro.xrf.bpm)
 wrdata bypass_tank.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) vba vbm v(rfout) iin il2
 
 * from rfout
@@ -66,10 +68,10 @@ alter iout acmag=1m
 ac lin 15 2.30g 2.58g
 let iin = -i(vin)
 let il2 = i(vl2)
-let vd1 = v(xrf.d1)
-let vd2 = v(xrf.d2)
-let vba = v(xrf.bpa)
-let vbm = v(xrf.bpm)
+let vd1 = v(xmacro.xrf.d1)
+let vd2 = v(xmacro.xrf.d2)
+let vba = v(xmacro.xrf.bpa)
+let vbm = v(xmacro.xrf.bpm)
 wrdata bypass_output.txt v(rfin) v(g1) vd1 v(tank) v(g2) vd2 v(vs4) vba vbm v(rfout) iin il2
 .endc
 .end

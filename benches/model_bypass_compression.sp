@@ -14,9 +14,11 @@ xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 vgsin gsin 0 0
 xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
 
-xref vdd 0 pd iref bowvane_ref
-xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
-xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+xmacro vdd 0 pd gs rfin tank rfout bowvane_macro
+* inner nodes through zero-volt sources, so that a run drives and reads them as the deck's own
+vg1 g1 xmacro.g1 0
+vg2 g2 xmacro.g2 0
+vvs4 vs4 xmacro.vs4 0
 l2 tank l2m {l2}
 rl2 l2m vdd {rl2}
 cpadout rfout 0 150f
@@ -31,7 +33,7 @@ vin rfin 0 dc 0 sin(0 {level} 2.44g)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfin g1 xrf.d1 tank g2 xrf.bpa xrf.bpm vs4 rfout
+save rfin g1 xmacro.xrf.d1 tank g2 xmacro.xrf.bpa xmacro.xrf.bpm vs4 rfout
 * 0.2 to 1.4 V in steps of 0.15
 foreach number 0 1 2 3 4 5 6 7 8
   alterparam level={0.2+0.15*$number}
@@ -39,11 +41,11 @@ foreach number 0 1 2 3 4 5 6 7 8
   tran 5p 6.2n 0 5p
   let vin = v(rfin)
   let vg1 = v(g1)
-  let vd1 = v(xrf.d1)
+  let vd1 = v(xmacro.xrf.d1)
   let vtank = v(tank)
   let vg2 = v(g2)
-  let vba = v(xrf.bpa)
-  let vbm = v(xrf.bpm)
+  let vba = v(xmacro.xrf.bpa)
+  let vbm = v(xmacro.xrf.bpm)
   let vs4 = v(vs4)
   let vout = v(rfout)
   wrdata bypass_compression_$number vin vg1 vd1 vtank vg2 vba vbm vs4 vout

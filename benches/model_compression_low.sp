@@ -2,6 +2,7 @@ bowvane model: compression in low gain, a 2.44 GHz tone at -40, -10, 0 and +5 dB
 * the same deck runs on the whole circuit on transistors and on the fitted model, which takes the
 * macro's place, so it probes the ports alone
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

@@ -16,9 +16,11 @@ xpd pdin 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 vgsin gsin 0 {vdd}
 xgs gsin 0 0 vdd vdd gs sky130_fd_sc_hd__inv_1
 
-xref vdd 0 pd iref bowvane_ref
-xbias vdd 0 pd gs iref g1 g2 vs4 vbp vbn bowvane_bias
-xrf vdd 0 pd gs rfin g1 tank g2 vs4 vbp vbn rfout bowvane_rf
+xmacro vdd 0 pd gs rfin tank rfout bowvane_macro
+* inner nodes through zero-volt sources, so that a run drives and reads them as the deck's own
+vg1 g1 xmacro.g1 0
+vg2 g2 xmacro.g2 0
+vvs4 vs4 xmacro.vs4 0
 l2 tank l2m {l2}
 rl2 l2m vdd {rl2} noisy=0
 

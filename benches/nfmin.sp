@@ -1,5 +1,6 @@
 bowvane minimum noise figure from a source-impedance sweep at 2.44 GHz
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 * zs = rs + j xs at 2.44 GHz: a lossless 10 nH and a series capacitor set xs
 .param rs=50 xs=0 lx=10n

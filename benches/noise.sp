@@ -1,5 +1,6 @@
 bowvane noise figure at 2.44 GHz, 50 ohm source at 290 K
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

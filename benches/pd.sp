@@ -1,5 +1,6 @@
 bowvane power-down current, pd raised after normal operation
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -1,5 +1,6 @@
 bowvane power-down current with gs high, pd raised after low-gain operation
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -1,5 +1,6 @@
 bowvane s-parameters with the drawn rf core, 0.1 to 20 GHz, then the operating point
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 .include circuits/bowvane_ref.spice
 .include circuits/bowvane_bias.spice
 
@@ -27,12 +28,12 @@ set num_threads=1
 sp lin 996 100meg 20g
 wrs2p sp.s2p
 op
-let vd2 = v(xdut.xrf.d2)
-let vds5 = v(xdut.vs4)
-let vrb_mv = 1e3*(v(xdut.xref.nrb) - v(xdut.xref.nrbs))
-let vds_unit = v(xdut.xref.xa)
-let vds_k = v(xdut.xref.xb) - v(xdut.xref.nrb)
-let vpg = v(xdut.xref.pg)
+let vd2 = v(xdut.xmacro.xrf.d2)
+let vds5 = v(xdut.xmacro.vs4)
+let vrb_mv = 1e3*(v(xdut.xmacro.xref.nrb) - v(xdut.xmacro.xref.nrbs))
+let vds_unit = v(xdut.xmacro.xref.xa)
+let vds_k = v(xdut.xmacro.xref.xb) - v(xdut.xmacro.xref.nrb)
+let vpg = v(xdut.xmacro.xref.pg)
 let idd_ma = -1e3*i(vdd)
 echo "vd2 = $&vd2" > op.txt
 echo "vds5 = $&vds5" >> op.txt

@@ -1,5 +1,6 @@
 bowvane s-parameters in low gain, 0.1 to 20 GHz, then the supply current
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 
@@ -26,7 +27,7 @@ sp lin 996 100meg 20g
 wrs2p sp.s2p
 op
 let idd_ma = -1e3*i(vdd)
-let vg1 = v(xdut.g1)
+let vg1 = v(xdut.xmacro.g1)
 echo "idd_ma = $&idd_ma" > op.txt
 echo "vg1 = $&vg1" >> op.txt
 .endc

@@ -1,5 +1,6 @@
 bowvane start-up: slow supply ramp with pd low, then a pd wake-up
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 * supply ramps from zero over 20 us
 vdd vdd 0 pwl(0 0 20u {vdd})
@@ -21,10 +22,10 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save xdut.xref.nrb xdut.xref.nrbs
+save xdut.xmacro.xref.nrb xdut.xmacro.xref.nrbs
 * starts from all nodes at zero, as a real power-up does
 tran 100n 40u uic
-let vrb = v(xdut.xref.nrb) - v(xdut.xref.nrbs)
+let vrb = v(xdut.xmacro.xref.nrb) - v(xdut.xmacro.xref.nrbs)
 meas tran vramp avg vrb from=30u to=34u
 meas tran vwake avg vrb from=39u to=40u
 let iref_ratio = vramp/vwake

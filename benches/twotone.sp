@@ -1,5 +1,6 @@
 bowvane two-tone: 2.435 and 2.445 GHz, -60 to -48 dBm a tone, through 50 ohm into 50 ohm, pd held low
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,6 @@
 bowvane two-tone in low gain: 2.435 and 2.445 GHz, -21 to -13 dBm a tone, through 50 ohm into 50 ohm, pd held low, gs held high
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,6 @@
 bowvane wake-up, worst of a clean wake and wakes after two pd-high pulses
 .include circuits/bowvane.spice
+.include circuits/bowvane_macro.spice
 
 .param tfall=100n tpulse=10u wpulse=20n
 
@@ -26,12 +27,12 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd#branch pd xdut.g1
+save vdd#branch pd xdut.xmacro.g1
 
 * clean wake
 tran 10n 3.4u
 let idd = -i(vdd)
-let g1 = v(xdut.g1)
+let g1 = v(xdut.xmacro.g1)
 let pd = v(pd)
 wrdata wake_1.txt idd g1 pd
 
@@ -41,7 +42,7 @@ alterparam wpulse=20n
 reset
 tran 10n 3.4u
 let idd = -i(vdd)
-let g1 = v(xdut.g1)
+let g1 = v(xdut.xmacro.g1)
 let pd = v(pd)
 wrdata wake_2.txt idd g1 pd
 
@@ -50,7 +51,7 @@ alterparam wpulse=150n
 reset
 tran 10n 3.4u
 let idd = -i(vdd)
-let g1 = v(xdut.g1)
+let g1 = v(xdut.xmacro.g1)
 let pd = v(pd)
 wrdata wake_3.txt idd g1 pd
 .endc

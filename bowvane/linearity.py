@@ -398,9 +398,10 @@ def netlist_label(folder):
     path = Path(folder) / "cells.spice"
     lines = resistance.joined(measure.read_text(path))
     with located(path):
-        start, end = resistance.subckt_span(lines, resistance.RF_CELL)
+        cell, _ = resistance.in_use(lines, resistance.RF_CELL)
+        start, end = resistance.subckt_span(lines, cell)
     devices = [line.split()[0] for line in lines[start + 1:end] if line[:1].lower() == "x"]
-    require(devices, f"{path}: {resistance.RF_CELL} has no devices")
+    require(devices, f"{path}: {cell} has no devices")
     label = "extracted" if all(re.fullmatch(r"x\d+", name, re.I) for name in devices) else "schematic"
     return f"{label} + R" if (Path(folder) / CALCULATED_CELLS).is_file() else label
 

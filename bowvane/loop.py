@@ -11,41 +11,48 @@ from bowvane.measure import MeasureError, require
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
 
-# the trim loop of m1's bias, broken between the amplifier's output and the trim device's gate
-CELL, DEVICE, NODE, GATE = "bowvane_bias", "xtrim", "trim", "trim_gate"
-SOURCES = [f"vtrim_inject {GATE} {NODE} dc 0 ac {{loop_vz}}",
-           f"itrim_inject 0 {GATE} dc 0 ac {{loop_iz}}"]
+# the trim loop of m1's bias, broken between the amplifier's output and the trim device's gate;
+# the injected voltage source's current is read across a 1 ohm resistor in series, since a flat
+# macro gives a source of the bias no name that a probe can reach
+CELL, NODE, DRAIN = "bowvane_bias", "trim", "g1r"
+PFET = "sky130_fd_pr__pfet_01v8"
+SOURCES = ["vtrim_inject {prefix}trim_gate {prefix}trim_sense dc 0 ac {{loop_vz}}",
+           "rtrim_sense {prefix}trim_sense {prefix}trim 1",
+           "itrim_inject 0 {prefix}trim_gate dc 0 ac {{loop_iz}}"]
 
-# the wake's state: the one-shot's output and its complement held, so that the bypass
-# switches stay closed and their dummies open
+# the wake's state: the bypass switches held closed and their dummies open, the gates of both
+# taken off the one-shot's outputs; the one-shot's own inverter keeps its input
 BYPASS = {"en": "VDD", "enb": "VSS"}
-BYPASS_SWITCHES = ("xms1", "xmd1a", "xmd1b", "xms2", "xmd2a", "xmd2b")
 
 
 def break_loop(text, bypass=False):
-    # the device's gate moves to its own node, joined to the loop by the injection sources
+    # every finger of the trim device, found by its nets, moves its gate to a node of its own,
+    # joined to the loop by the injection sources
     lines = resistance.joined(text)
-    start, end = resistance.subckt_span(lines, CELL)
-    found = 0
-    held = set()
+    cell, prefix = resistance.in_use(lines, CELL)
+    start, end = resistance.subckt_span(lines, cell)
+    switches = [{prefix + "g1r", prefix + "byp1"}, {"VS4", "G2"}]
+    fingers, held, closed = 0, 0, []
     for index in range(start + 1, end):
         words = lines[index].split()
-        if bypass and words and words[0].lower() in BYPASS_SWITCHES:
-            require(len(words) > 4 and words[2] in BYPASS,
-                    f"{CELL}: {words[0]} has no gate on {' or '.join(BYPASS)}")
-            words[2] = BYPASS[words[2]]
-            lines[index] = " ".join(words)
-            held.add(words[0].lower())
-        if words and words[0].lower() == DEVICE:
-            require(len(words) > 4 and words[2] == NODE,
-                    f"{CELL}: {DEVICE} has no gate on {NODE}: '{lines[index]}'")
-            words[2] = GATE
-            lines[index] = " ".join(words)
-            found += 1
-    require(found == 1, f"{CELL} holds {found} instances named {DEVICE}, expected 1")
-    missing = sorted(set(BYPASS_SWITCHES) - held) if bypass else []
-    require(not missing, f"{CELL} has no {', '.join(missing)}")
-    return "\n".join(lines[:end] + SOURCES + lines[end:]) + "\n"
+        if len(words) < 6 or words[0][0].lower() not in "xm":
+            continue
+        ends = {words[1], words[3]}
+        if words[5] == PFET and words[2] == prefix + NODE:
+            require(prefix + DRAIN in ends, f"{cell}: a device gated by {prefix}{NODE} is not on {prefix}{DRAIN}")
+            words[2] = prefix + "trim_gate"
+            fingers += 1
+        gate = words[2][len(prefix):] if words[2].startswith(prefix) else None
+        if bypass and gate in BYPASS and prefix + "enb" not in ends:
+            words[2] = BYPASS[gate]
+            held += 1
+            closed += [ends] if gate == "en" else []
+        lines[index] = " ".join(words)
+    require(fingers > 0, f"{cell} has no {PFET} gated by {prefix}{NODE}")
+    require(not bypass or (held >= 6 and all(pair in closed for pair in switches)),
+            f"{cell}: {held} bypass switches and dummies held, switches across {closed}")
+    sources = [line.format(prefix=prefix) for line in SOURCES]
+    return "\n".join(lines[:end] + sources + lines[end:]) + "\n"
 
 
 def loop_gain(va, vb, ia, iz=1.0):

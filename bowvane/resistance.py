@@ -12,6 +12,10 @@ from bowvane.measure import MeasureError, require
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT_SCRIPT = ROOT / "layout" / "bowvane_rf.tcl"
 RF_CELL = "bowvane_rf"
+MACRO_CELL = "bowvane_macro"
+# the leaves and their instances in the macro; each cell of the project is circuits/NAME.spice
+LEAVES = {"bowvane_ref": "xref", "bowvane_bias": "xbias", RF_CELL: "xrf"}
+PROJECT_CELLS = (MACRO_CELL, *LEAVES)
 NFET = "sky130_fd_pr__nfet_01v8"
 NGSPICE_TIMEOUT = 1800
 
@@ -119,35 +123,71 @@ def joined(text):
     return lines
 
 
-def split_input_device(line):
+def split_input_device(line, drain_net=DRAIN):
     # x<name> d g s b model params, drain and source in either order
     words = line.split()
     if len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != NFET:
         return None
     drain, gate, source = words[1:4]
-    if gate != GATE or {drain, source} != {DRAIN, SOURCE}:
+    if gate != GATE or {drain, source} != {drain_net, SOURCE}:
         return None
     return words
 
 
+def defined_cells(lines):
+    return {line.split()[1].lower() for line in lines
+            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+
+
+def flat_macro(lines):
+    # signoff's extraction of the drawn macro is flat, with a leaf's inner nets named INSTANCE_NET
+    if MACRO_CELL not in defined_cells(lines):
+        return False
+    start, end = subckt_span(lines, MACRO_CELL)
+    return not any(line.split() and line.split()[0][0].lower() == "x" and line.split()[-1].lower() in LEAVES
+                   for line in lines[start + 1:end])
+
+
+def placements(lines, leaf):
+    # (cell, prefix of the leaf's inner nets) for each place where the leaf's devices are written out
+    found = [(leaf, "")] if leaf in defined_cells(lines) else []
+    if flat_macro(lines):
+        found.append((MACRO_CELL, f"{LEAVES[leaf]}_"))
+    return found
+
+
+def in_use(lines, leaf):
+    # the placement that the macro simulates: the flat macro where there is one
+    found = placements(lines, leaf)
+    require(found, f"the netlist has neither {leaf} nor a flat {MACRO_CELL}")
+    return found[-1]
+
+
 def insert_resistors(text, gate_ohm, source_ohm):
-    # m1's fingers get their gate through one resistor and their source through another
+    # m1's fingers get their gate through one resistor and their source through another, in the
+    # core's own subcircuit and in a flat macro alike
     lines = joined(text)
-    start, end = subckt_span(lines, RF_CELL)
-    fingers = 0
-    for index in range(start + 1, end):
-        words = split_input_device(lines[index])
-        if words is None:
-            continue
-        words[2] = INNER_GATE
-        words[1:4:2] = [INNER_SOURCE if node == SOURCE else node for node in words[1:4:2]]
-        lines[index] = " ".join(words)
-        fingers += 1
-    require(fingers > 0, f"{RF_CELL} has no {NFET} with gate {GATE} between {DRAIN} and {SOURCE}")
+    targets = placements(lines, RF_CELL)
+    require(targets, f"the netlist has neither {RF_CELL} nor a flat {MACRO_CELL}")
     require(gate_ohm > 0 and source_ohm > 0, "calculated resistances must be positive")
-    added = [f"rgate_calc {GATE} {INNER_GATE} {gate_ohm:.6g}",
-             f"rsource_calc {INNER_SOURCE} {SOURCE} {source_ohm:.6g}"]
-    return "\n".join(lines[:end] + added + lines[end:]) + "\n", fingers
+    total = 0
+    for cell, prefix in targets:
+        start, end = subckt_span(lines, cell)
+        drain, inner_gate, inner_source = (prefix + name for name in (DRAIN, INNER_GATE, INNER_SOURCE))
+        fingers = 0
+        for index in range(start + 1, end):
+            words = split_input_device(lines[index], drain)
+            if words is None:
+                continue
+            words[2] = inner_gate
+            words[1:4:2] = [inner_source if node == SOURCE else node for node in words[1:4:2]]
+            lines[index] = " ".join(words)
+            fingers += 1
+        require(fingers > 0, f"{cell} has no {NFET} with gate {GATE} between {drain} and {SOURCE}")
+        lines[end:end] = [f"rgate_calc {GATE} {inner_gate} {gate_ohm:.6g}",
+                          f"rsource_calc {inner_source} {SOURCE} {source_ohm:.6g}"]
+        total += fingers
+    return "\n".join(lines) + "\n", total
 
 
 def sense_terminals(text, cell, senses):
@@ -193,8 +233,28 @@ def deck_body(deck):
     return lines[0], body
 
 
+def own_cells(body, lines):
+    # as signoff treats a deck: a cell that the netlist holds drops the deck's copy, a cell of the
+    # project that it lacks comes from circuits/, and probes of a flat macro's leaves take its net names
+    defined = defined_cells(lines)
+    kept, included = [], set()
+    for line in body:
+        match = re.match(r"\s*\.include\s+\S*circuits/(\w+)\.spice\s*$", line, re.I)
+        if match and match.group(1).lower() in defined:
+            continue
+        if match:
+            included.add(match.group(1).lower())
+        kept.append(line)
+    flat = flat_macro(lines)
+    if flat:
+        kept = [re.sub(r"\bxmacro\.(xref|xbias|xrf)\.", r"xmacro.\1_", line, flags=re.I) for line in kept]
+    missing = [name for name in PROJECT_CELLS if name not in defined | included and not (flat and name in LEAVES)]
+    return [f".include {ROOT / 'circuits' / name}.spice" for name in missing] + kept
+
+
 def run_deck(deck, folder, header, netlist):
     title, body = deck_body(deck)
+    body = own_cells(body, joined(Path(netlist).read_text()))
     text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
     path = folder / "run.sp"
     path.write_text(text)

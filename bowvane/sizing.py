@@ -38,14 +38,14 @@ SENSES = (("xm1", "G1", "vsense_gate"), ("xm1", "d1", "vsense_drain"),
 NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 OPERATING_POINT = {
-    "m1_id": f"@m.xdut.xrf.xm1.{NFET}[id]",
-    "m1_nf": f"@m.xdut.xrf.xm1.{NFET}[nf]",
-    "m2_id": f"@m.xdut.xrf.xm2.{NFET}[id]",
-    "m2_w": f"@m.xdut.xrf.xm2.{NFET}[w]",
-    "m3_id": f"@m.xdut.xrf.xm3.{PFET}[id]",
-    "m3_w": f"@m.xdut.xrf.xm3.{PFET}[w]",
-    "m3_vdsat": f"@m.xdut.xrf.xm3.{PFET}[vdsat]",
-    "m3_vsd": "v(vdd) - v(xdut.xrf.d2)",
+    "m1_id": f"@m.xdut.xmacro.xrf.xm1.{NFET}[id]",
+    "m1_nf": f"@m.xdut.xmacro.xrf.xm1.{NFET}[nf]",
+    "m2_id": f"@m.xdut.xmacro.xrf.xm2.{NFET}[id]",
+    "m2_w": f"@m.xdut.xmacro.xrf.xm2.{NFET}[w]",
+    "m3_id": f"@m.xdut.xmacro.xrf.xm3.{PFET}[id]",
+    "m3_w": f"@m.xdut.xmacro.xrf.xm3.{PFET}[w]",
+    "m3_vdsat": f"@m.xdut.xmacro.xrf.xm3.{PFET}[vdsat]",
+    "m3_vsd": "v(vdd) - v(xdut.xmacro.xrf.d2)",
     "rlg": "@r.xdut.rlg[resistance]",
 }
 
@@ -65,8 +65,8 @@ xdut vdd 0 pd gs rfin rfout bowvane
 cpadout rfout 0 150f
 rload rfout 0 50
 
-igate 0 xdut.g1 dc 0 ac {{gate_drive}}
-idrain 0 xdut.xrf.d1 dc 0 ac {{drain_drive}}
+igate 0 xdut.xmacro.g1 dc 0 ac {{gate_drive}}
+idrain 0 xdut.xmacro.xrf.d1 dc 0 ac {{drain_drive}}
 irfin 0 rfin dc 0 ac {{rfin_drive}}
 
 .control
@@ -92,11 +92,11 @@ wrdata rfin.txt zrfin
 
 TWO_PORT = """\
 ac lin 1 {frequency:g} {frequency:g}
-let vg = v(xdut.g1)
-let vd = v(xdut.xrf.d1)
-let ig = i(v.xdut.xrf.vsense_gate)
-let id = i(v.xdut.xrf.vsense_drain)
-let iout = i(v.xdut.xrf.vsense_out)
+let vg = v(xdut.xmacro.g1)
+let vd = v(xdut.xmacro.xrf.d1)
+let ig = i(v.xdut.xmacro.xrf.vsense_gate)
+let id = i(v.xdut.xmacro.xrf.vsense_drain)
+let iout = i(v.xdut.xmacro.xrf.vsense_out)
 wrdata {name} vg vd ig id iout"""
 
 

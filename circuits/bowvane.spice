@@ -1,10 +1,8 @@
-* bowvane top: reference, bias, rf core and the two off-core coils
+* bowvane top: the drawn macro and the two off-core coils
 
 .subckt bowvane VDD VSS PD GS RFIN RFOUT
 
-xref VDD VSS PD IREF bowvane_ref
-xbias VDD VSS PD GS IREF G1 G2 VS4 VBP VBN bowvane_bias
-xrf VDD VSS PD GS RFINC G1 TANK G2 VS4 VBP VBN RFOUT bowvane_rf
+xmacro VDD VSS PD GS RFINC TANK RFOUT bowvane_macro
 
 * gate coil, q = 10 at 2.44 GHz as series loss
 lg RFIN lgm 7.0n

@@ -11,6 +11,7 @@ from bowvane import loop
 from bowvane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def two_poles(frequencies, dc=1000.0, first=1e3, second=1e6):
@@ -74,14 +75,30 @@ def test_break_moves_only_the_trim_gate():
     lines = loop.break_loop(netlist).splitlines()
     assert "xtrim g1r trim_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12" in lines
     assert lines[1].startswith("xloadtrim trim mirror") and lines[3].startswith("xtrimcap trim VDD")
-    assert lines[4:6] == loop.SOURCES and lines[6] == ".ends"
+    assert lines[4:7] == ["vtrim_inject trim_gate trim_sense dc 0 ac {loop_vz}", "rtrim_sense trim_sense trim 1",
+                          "itrim_inject 0 trim_gate dc 0 ac {loop_iz}"]
+    assert lines[7] == ".ends"
 
 
 def test_break_without_the_trim_device_fails():
-    with pytest.raises(MeasureError, match="0 instances named xtrim"):
-        loop.break_loop(".subckt bowvane_bias VDD VSS\nxother a trim VSS VSS nfet\n.ends\n")
-    with pytest.raises(MeasureError, match="no gate on trim"):
-        loop.break_loop(".subckt bowvane_bias VDD VSS\nxtrim g1r other VDD VDD pfet\n.ends\n")
+    with pytest.raises(MeasureError, match="no sky130_fd_pr__pfet_01v8 gated by trim"):
+        loop.break_loop(".subckt bowvane_bias VDD VSS\nxother a trim VSS VSS sky130_fd_pr__nfet_01v8\n.ends\n")
+    with pytest.raises(MeasureError, match="not on g1r"):
+        loop.break_loop(".subckt bowvane_bias VDD VSS\nxtrim sense trim VDD VDD sky130_fd_pr__pfet_01v8\n.ends\n")
+    with pytest.raises(MeasureError, match="neither bowvane_bias nor a flat bowvane_macro"):
+        loop.break_loop(".subckt other VDD VSS\nxtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8\n.ends\n")
+
+
+def test_break_in_the_flat_macro_by_its_leaf_nets():
+    lines = loop.break_loop((CASES / "macro_flat.spice").read_text(), bypass=True).splitlines()
+    assert any(line.startswith("X3 xbias_g1r xbias_trim_gate VDD VDD ") for line in lines)
+    assert any(line.startswith("X4 VDD xbias_trim_gate xbias_g1r VDD ") for line in lines)
+    assert any(line.startswith("X5 xbias_trim xbias_mirror VDD VDD ") for line in lines)
+    assert "rtrim_sense xbias_trim_sense xbias_trim 1" in lines
+    assert any(line.startswith("X6 xbias_g1r VDD xbias_byp1 VSS ") for line in lines)
+    assert any(line.startswith("X9 G2 VDD VS4 VSS ") for line in lines)
+    assert any(line.startswith("X11 VS4 VSS VS4 VSS ") for line in lines)
+    assert any(line.startswith("X12 xbias_enb xbias_en VSS VSS ") for line in lines)
 
 
 def test_garbled_run_output_fails(tmp_path):
@@ -103,14 +120,16 @@ def test_command_without_a_run_folder_fails():
 
 def test_bypass_holds_the_switches_closed_and_their_dummies_open():
     netlist = (".subckt bowvane_bias VDD VSS G1\n"
-               "xtrim g1r trim VDD VDD pfet\n"
+               "xtrim g1r trim VDD VDD sky130_fd_pr__pfet_01v8\n"
                "xms1 g1r en byp1 VSS nfet\nxmd1a G1 enb G1 VSS nfet\nxmd1b g1r enb g1r VSS nfet\n"
                "xms2 VS4 en G2 VSS nfet\nxmd2a G2 enb G2 VSS nfet\nxmd2b VS4 enb VS4 VSS nfet\n"
-               "xmn9 en x2 VSS VSS nfet\n.ends\n")
+               "xmn9 en x2 VSS VSS nfet\nxmn10 enb en VSS VSS nfet\n.ends\n")
     lines = loop.break_loop(netlist, bypass=True).splitlines()
     assert "xms1 g1r VDD byp1 VSS nfet" in lines and "xms2 VS4 VDD G2 VSS nfet" in lines
     assert "xmd1a G1 VSS G1 VSS nfet" in lines and "xmd2b VS4 VSS VS4 VSS nfet" in lines
-    assert "xmn9 en x2 VSS VSS nfet" in lines
+    assert "xmn9 en x2 VSS VSS nfet" in lines and "xmn10 enb en VSS VSS nfet" in lines
     assert "xms1 g1r en byp1 VSS nfet" in loop.break_loop(netlist).splitlines()
-    with pytest.raises(MeasureError, match="has no xmd2b"):
+    with pytest.raises(MeasureError, match="5 bypass switches and dummies held"):
         loop.break_loop(netlist.replace("xmd2b VS4 enb VS4 VSS nfet\n", ""), bypass=True)
+    with pytest.raises(MeasureError, match="switches across"):
+        loop.break_loop(netlist.replace("xms2 VS4 en G2", "xms2 VS4 en G1"), bypass=True)

@@ -165,9 +165,11 @@ def test_coils_and_fingers(tmp_path):
            "X1 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15\n" \
            "X7 VSS G2 d2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15\n" \
            "X9 d1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15\n.ends\n"
-    assert model.gain_fingers(text) == ["x1", "x7"]
+    assert model.gain_fingers(text) == ["xmacro.xrf.x1", "xmacro.xrf.x7"]
     with pytest.raises(MeasureError, match="gate G2"):
         model.gain_fingers(text.replace("G2 d2", "G1 d1").replace("d2 G2", "d1 G1"))
+    assert model.gain_fingers((CASES / "macro_flat.spice").read_text()) == ["xmacro.x2"]
+    assert model.gain_fingers(text + (CASES / "macro_flat.spice").read_text()) == ["xmacro.x2"]
 
 
 KNOWN_LOW = {"cb": 0.5e-12, "gbi": -2e-5, "cbi": -50e-15, "ggs_off": 1.9e-4, "cgs_off": 190e-15,
@@ -331,7 +333,7 @@ def test_knee_follows_the_corner(monkeypatch):
         model.corner_knee()
 
 
-def test_wrapper_joins_the_model_at_twelve_nodes(tmp_path):
+def test_wrapper_joins_the_model_at_the_macros_seven_nodes(tmp_path):
     text = model.macro_wrapper({"cb": 4e-13}, CASES / "macro_gain_step.spice")
     lines = text.splitlines()
     assert lines[0] == ".model bowvane_fit bowvane_core cb=4e-13"
@@ -340,11 +342,11 @@ def test_wrapper_joins_the_model_at_twelve_nodes(tmp_path):
     assert any(line.startswith("lg RFIN lgm 7.2n") for line in lines)
     eleven = tmp_path / "eleven.spice"
     eleven.write_text((CASES / "macro_gain_step.spice").read_text().replace(" PD GS RFINC", " PD RFINC"))
-    with pytest.raises(MeasureError, match="twelve nodes"):
+    with pytest.raises(MeasureError, match="seven nodes"):
         model.macro_wrapper({}, eleven)
     other = tmp_path / "other.spice"
-    other.write_text((CASES / "macro_gain_step.spice").read_text().replace("RFOUT bowvane_rf", "RFOUT bowvane_ref"))
-    with pytest.raises(MeasureError, match="twelve nodes"):
+    other.write_text((CASES / "macro_gain_step.spice").read_text().replace("RFOUT bowvane_macro", "RFOUT bowvane_rf"))
+    with pytest.raises(MeasureError, match="seven nodes"):
         model.macro_wrapper({}, other)
 
 

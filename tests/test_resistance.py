@@ -68,10 +68,37 @@ def test_fingers_rewired_in_either_order():
 
 
 def test_netlist_without_the_core_or_its_fingers_fails():
-    with pytest.raises(MeasureError, match="no subcircuit bowvane_rf"):
+    with pytest.raises(MeasureError, match="neither bowvane_rf nor a flat bowvane_macro"):
         resistance.insert_resistors(".subckt other a b\nr1 a b 1\n.ends\n", 5.0, 0.6)
     with pytest.raises(MeasureError, match="has no"):
         resistance.insert_resistors(".subckt bowvane_rf VDD VSS G1\nr1 G1 VSS 1\n.ends\n", 5.0, 0.6)
+
+
+def test_fingers_rewired_in_the_flat_macro_and_the_core_alike():
+    core = (CASES / "core_fingers.spice").read_text()
+    text, fingers = resistance.insert_resistors(core + (CASES / "macro_flat.spice").read_text(), 5.0, 0.6)
+    lines = text.splitlines()
+    assert fingers == 5
+    assert any(line.startswith("X0 xrf_d1 xrf_g1_poly xrf_s1 VSS ") for line in lines)
+    assert any(line.startswith("X1 xrf_s1 xrf_g1_poly xrf_d1 VSS ") for line in lines)
+    assert any(line.startswith("X2 xrf_d2 G2 VSS VSS ") for line in lines)
+    assert "rgate_calc G1 xrf_g1_poly 5" in lines and "rsource_calc xrf_s1 VSS 0.6" in lines
+    assert "rgate_calc G1 g1_poly 5" in lines
+    assert lines.index("rsource_calc xrf_s1 VSS 0.6") == len(lines) - 2 and lines[-1] == ".ends"
+
+
+def test_deck_cells_as_signoff_treats_them(tmp_path):
+    body = [f".include {ROOT}/circuits/bowvane.spice", f".include {ROOT}/circuits/bowvane_macro.spice",
+            "let vd1 = v(xdut.xmacro.xrf.d1)", "let g1 = v(xdut.xmacro.g1)"]
+    flat = resistance.joined((CASES / "macro_flat.spice").read_text())
+    kept = resistance.own_cells(body, flat)
+    assert f".include {ROOT}/circuits/bowvane_macro.spice" not in kept
+    assert kept[-2:] == ["let vd1 = v(xdut.xmacro.xrf_d1)", "let g1 = v(xdut.xmacro.g1)"]
+    assert [line for line in kept if "circuits" in line] == [f".include {ROOT}/circuits/bowvane.spice"]
+    leaves = resistance.joined((CASES / "core_fingers.spice").read_text())
+    kept = resistance.own_cells(body, leaves)
+    assert kept[-2:] == body[-2:] and kept[-4:-2] == body[:2]
+    assert kept[:2] == [f".include {ROOT}/circuits/bowvane_ref.spice", f".include {ROOT}/circuits/bowvane_bias.spice"]
 
 
 def test_layout_script_sets_the_geometry():
