@@ -2,20 +2,22 @@ SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 CORNER ?= tt
 CONFIG = signoff/bowvane.toml
-CONFIGS = signoff/bowvane_rf.toml signoff/bowvane.toml
+CONFIGS = signoff/bowvane_ref.toml signoff/bowvane_bias.toml signoff/bowvane_rf.toml signoff/bowvane_macro.toml signoff/bowvane.toml
+LEAVES = bowvane_ref bowvane_bias bowvane_rf
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS = crossings/bowvane_crossings.toml
 CROSSING_CORNERS = ff_low,ff_cold,fs_hot,fs_hot_rc_high,ss_rc_low,sf_cold_rc_low,ff_rc_high,fs_cold
 SIM = signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all install check test signoff size sp nf wake idd pd startup function low crossings model linearity datasheet layout layout-png clean
+.PHONY: all install check test signoff antenna size sp nf wake idd pd startup function low crossings model linearity datasheet layout layout-png clean
 
 all: install signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-check: install test signoff
+check: install test antenna signoff
 
 # numpy's blas would take every core
 test:
@@ -76,13 +78,20 @@ linearity: layout
 datasheet:
 	$(PYTHON) -m bowvane.datasheet
 
+# the three leaves, then the macro that places them and its lef
 layout:
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bowvane_rf.tcl < /dev/null
-	test -s build/layout/bowvane_rf.gds
+	for cell in $(LEAVES) bowvane_macro; do $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
+		test -s build/layout/$$cell.gds || exit 1; done
+	test -s build/layout/bowvane_macro.lef
 
-# the committed picture of the core
+# magic's antenna rules on the macro, outside signoff's checks
+antenna: layout
+	$(MAGIC) layout/antenna.tcl < /dev/null
+
+# the committed pictures of the macro and the core
 layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/bowvane_macro.gds doc/bowvane_macro_layout.png 900
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/bowvane_rf.gds doc/bowvane_rf_layout.png
 
 clean:

@@ -29,6 +29,6 @@ let vrb = v(xdut.xmacro.xref.nrb) - v(xdut.xmacro.xref.nrbs)
 meas tran vramp avg vrb from=30u to=34u
 meas tran vwake avg vrb from=39u to=40u
 let iref_ratio = vramp/vwake
-echo "iref_ratio = $&iref_ratio"
+echo "iref_ratio = $&iref_ratio" > startup.txt
 .endc
 .end

@@ -20,8 +20,12 @@ RUN = "build/signoff/bowvane"
 LINEARITY = "build/linearity/linearity.csv"
 OUT = "doc"
 TOP = ROOT / "circuits" / "bowvane.spice"
-LAYOUT_PICTURE = ROOT / "doc" / "bowvane_rf_layout.png"
+MACRO = ROOT / "circuits" / "bowvane_macro.spice"
+LAYOUT_PICTURES = {"bowvane_macro": ROOT / "doc" / "bowvane_macro_layout.png",
+                   "bowvane_rf": ROOT / "doc" / "bowvane_rf_layout.png"}
+LEF = "build/layout/bowvane_macro.lef"
 CORE = "bowvane_rf"
+MACRO_CELL = "bowvane_macro"
 MODEL_BENCH = "model"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -245,9 +249,10 @@ def netlist_label(folder):
     require(folder.is_dir(), f"{shown(folder)}: missing run folder")
     if (folder / "cells_calc.spice").is_file():
         return "extracted + R"
-    cells = folder / "cells.spice"
-    body = subcircuit(measure.read_text(cells), CORE)
-    # a bench whose netlist lacks the core reads the core's schematic from circuits/
+    text = measure.read_text(folder / "cells.spice")
+    body = subcircuit(text, MACRO_CELL)
+    body = subcircuit(text, CORE) if body is None else body
+    # a bench whose netlist lacks the macro and the core reads their schematics from circuits/
     if body is None or not is_extraction(body):
         return "schematic"
     return "extracted"
@@ -335,6 +340,58 @@ def ports_section():
     return lines, coils
 
 
+def read_lef(path):
+    # the macro's size and each pin's direction, use and shapes
+    text = measure.read_text(path)
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    require(size, f"{shown(path)}: no SIZE")
+    pins = {}
+    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\w+)\s*;", body)
+        use = re.search(r"USE\s+(\w+)\s*;", body)
+        shapes = [(layer, *map(float, rect)) for layer, *rect in
+                  re.findall(r"LAYER\s+(\S+)\s*;\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;", body)]
+        require(direction and use and shapes, f"{shown(path)}: pin {name} lacks a direction, a use or a shape")
+        pins[name] = (direction.group(1).lower(), use.group(1).lower(), shapes)
+    require(pins, f"{shown(path)}: no pins")
+    return (float(size.group(1)), float(size.group(2))), pins
+
+
+def pin_side(size, shape):
+    # the edge of the macro that the shape reaches, with its span along it; a shape in a corner
+    # belongs to the edge that it runs along
+    width, height = size
+    _, x1, y1, x2, y2 = shape
+    found = [(side, low, high) for side, on, low, high in
+             (("left", x1 <= 1e-6, y1, y2), ("right", x2 >= width - 1e-6, y1, y2),
+              ("bottom", y1 <= 1e-6, x1, x2), ("top", y2 >= height - 1e-6, x1, x2)) if on]
+    require(found, f"a pin shape at ({number(x1)}, {number(y1)}) to ({number(x2)}, {number(y2)}) reaches no edge")
+    return max(found, key=lambda edge: edge[2] - edge[1])
+
+
+def macro_ports(path=MACRO):
+    match = re.search(r"^\.subckt\s+bowvane_macro\s+([^\n]*)$", measure.read_text(path), re.I | re.M)
+    require(match, f"{shown(path)}: no .subckt bowvane_macro")
+    return match.group(1).split()
+
+
+def macro_section(lef, order):
+    size, pins = read_lef(lef)
+    require(list(pins) == order, f"{shown(lef)}: pins {' '.join(pins)}, the macro's ports are {' '.join(order)}")
+    rows = []
+    for name, (direction, use, shapes) in pins.items():
+        for shape in shapes:
+            side, low, high = pin_side(size, shape)
+            rows.append((name, direction, use, shape[0], side, f"{number(low)} to {number(high)}"))
+    width, height = size
+    return ["## Macro", "",
+            f"The drawn macro bowvane_macro is {number(width)} by {number(height)} um "
+            f"({number(width * height / 1e6)} mm2). Its pins below are read from {shown(lef)}, which "
+            "`make layout` writes with Magic. Each pin reaches the edge named, over the span given from the "
+            "macro's lower left corner (along x on the bottom and top, along y on the left and right).", "",
+            *table(["Pin", "Direction", "Use", "Layer", "Edge", "Span (um)"], rows)]
+
+
 def conditions_section(corners):
     vdd = [corner["vdd"] for corner in corners]
     temp = [corner["temp"] for corner in corners]
@@ -395,10 +452,10 @@ def results_section(run, specs, corners, values, status):
              "Each figure comes from the folder spec/BENCH/WHERE of the sign-off run named in the first line. "
              "A row with mismatch samples shows its worst sample at each corner, and the worst column names "
              "the corner, sample or condition that gave the worst figure. The netlist is read from each run "
-             "folder. In \"extracted\" the core is signoff's capacitance-only extraction of the drawn layout, "
-             "and \"extracted + R\" adds M1's calculated gate and source resistance to it. The reference and "
-             "the bias are schematics in every run. The status is signoff's verdict on the row, and stretch "
-             "rows gate nothing.", "",
+             "folder. In \"extracted\" the whole macro is signoff's capacitance-only extraction of its drawn "
+             "layout, the three leaves and the wiring between them, and \"extracted + R\" adds M1's calculated "
+             "gate and source resistance to it. The status is signoff's verdict on the row, and stretch rows "
+             "gate nothing.", "",
              "### High gain", "",
              "Every bench of these rows holds GS low, so the bypass is present and open. The power-down "
              "row holds PD high as well.", ""]
@@ -759,9 +816,13 @@ def plots_section(config, run, specs, values, corners, out):
               "lines mark each run's figure for that edge.", "",
               f"![supply current and G1 after GS rises and falls]({PLOTS['gain_step']})", ""]
 
-    require(LAYOUT_PICTURE.is_file(), f"{shown(LAYOUT_PICTURE)}: missing file")
-    layout = os.path.relpath(LAYOUT_PICTURE, out)
-    lines += ["The drawn core, bowvane_rf, is shown below.", "", f"![bowvane_rf layout]({layout})"]
+    for cell, picture in LAYOUT_PICTURES.items():
+        require(picture.is_file(), f"{shown(picture)}: missing file")
+    macro, core = (os.path.relpath(picture, out) for picture in LAYOUT_PICTURES.values())
+    lines += ["The drawn macro, bowvane_macro, is shown below with the rf core at the top, the bias under its "
+              "left part and the reference to the right of the bias, inside the ring of VSS on metal 2 and VDD "
+              "on metal 5. The rf core, bowvane_rf, follows on its own.", "",
+              f"![bowvane_macro layout]({macro})", "", f"![bowvane_rf layout]({core})"]
     return lines, pictures
 
 
@@ -784,7 +845,8 @@ def description(coils):
             "capacitive feedback through the gate-drain capacitance of the input device, with no "
             f"source-degeneration inductor. The gate coil Lg ({coils['lg']}) and the tank coil L2 "
             f"({coils['l2']}) sit outside the drawn core and are simulated as lumped inductors with a Q of 10 "
-            "at 2.44 GHz. The RF core is drawn, and the reference and the bias distribution are schematics.", "",
+            "at 2.44 GHz. The whole macro is drawn: the reference, the bias distribution and the RF core are "
+            "placed and wired in one cell, bowvane_macro, which a chip places as a hard macro.", "",
             "The gain step takes strong signals. With GS high the amplifier is turned off as in power-down, "
             "while the reference and the bias keep running, and a series path in the core joins RFINC (the "
             "node between Lg and C1) to RFOUT through Cb, a series switch, a shunt switch to VSS and a second "
@@ -810,6 +872,7 @@ def build(options):
     section("values", read_values, run / "spec" / "values.csv")
     section("status", read_status, run / "spec" / "table.md")
     section("ports", ports_section)
+    section("macro", lambda: macro_section(options.lef, macro_ports()))
     if "configuration" in sections:
         section("corners", corners_of, sections["configuration"], config_path)
         section("rows", specs_of, sections["configuration"], config_path)
@@ -836,7 +899,8 @@ def build(options):
     plots, pictures = sections["plots"]
     lines = [f"Generated by bowvane/datasheet.py from the sign-off run of {shown(config_path)} in {shown(run)} "
              f"(verdict SIGNOFF {verdict}) and from {shown(options.linearity)}. Do not edit.", "",
-             "# Bowvane", "", *description(coils), "", *ports, "", *sections["operating conditions"], "",
+             "# Bowvane", "", *description(coils), "", *ports, "", *sections["macro"], "",
+             *sections["operating conditions"], "",
              *sections["results"], "", *sections["S21 beside the band"], "", *sections["linearity"], "",
              *sections["model parameters"], "", *plots]
     return "\n".join(lines) + "\n", pictures
@@ -848,6 +912,7 @@ def parse(arguments):
     parser.add_argument("--config", default=CONFIG, help="the sign-off configuration")
     parser.add_argument("--run", default=RUN, help="its run folder")
     parser.add_argument("--linearity", default=LINEARITY, help="the linearity figures")
+    parser.add_argument("--lef", default=LEF, help="the macro's lef")
     parser.add_argument("--out", default=OUT, help="folder for datasheet.md and its plots")
     return parser.parse_args(arguments)
 

@@ -31,18 +31,20 @@ def break_loop(text, bypass=False):
     lines = resistance.joined(text)
     cell, prefix = resistance.in_use(lines, CELL)
     start, end = resistance.subckt_span(lines, cell)
-    switches = [{prefix + "g1r", prefix + "byp1"}, {"VS4", "G2"}]
+    # spice nets know no case, and a flat macro may name a joining net in either
+    switches = [{prefix + "g1r", prefix + "byp1"}, {"vs4", "g2"}]
     fingers, held, closed = 0, 0, []
     for index in range(start + 1, end):
         words = lines[index].split()
         if len(words) < 6 or words[0][0].lower() not in "xm":
             continue
-        ends = {words[1], words[3]}
-        if words[5] == PFET and words[2] == prefix + NODE:
+        ends = {words[1].lower(), words[3].lower()}
+        gate = words[2].lower()
+        if words[5] == PFET and gate == prefix + NODE:
             require(prefix + DRAIN in ends, f"{cell}: a device gated by {prefix}{NODE} is not on {prefix}{DRAIN}")
             words[2] = prefix + "trim_gate"
             fingers += 1
-        gate = words[2][len(prefix):] if words[2].startswith(prefix) else None
+        gate = gate[len(prefix):] if gate.startswith(prefix) else None
         if bypass and gate in BYPASS and prefix + "enb" not in ends:
             words[2] = BYPASS[gate]
             held += 1

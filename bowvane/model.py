@@ -575,7 +575,7 @@ def gain_fingers(netlist_text):
     for line in lines[start + 1:end]:
         words = line.split()
         if len(words) >= 6 and words[0][0].lower() == "x" and words[5] == resistance.NFET \
-                and words[2] == "G2" and prefix + "d2" in (words[1], words[3]):
+                and words[2].lower() == "g2" and prefix + "d2" in (words[1].lower(), words[3].lower()):
             names.append(path + words[0].lower())
     require(names, f"{cell} has no {resistance.NFET} with gate G2 and drain {prefix}d2")
     return names

@@ -128,7 +128,16 @@ def post_function(folder, options):
         ]
 
 
-POSTS = {"sp": post_sp, "sp_low": post_sp_low, "noise": post_noise, "nfmin": post_nfmin, "wake": post_wake, "gain_step": post_gain_step, "function": post_function}
+def post_startup(folder, options):
+    path = folder / "startup.txt"
+    with located(path):
+        values = measure.read_values(path)
+    require("iref_ratio" in values, f"{path}: no iref_ratio")
+    return [("iref_ratio", values["iref_ratio"])]
+
+
+POSTS = {"sp": post_sp, "sp_low": post_sp_low, "noise": post_noise, "nfmin": post_nfmin, "wake": post_wake, "gain_step": post_gain_step, "function": post_function,
+         "startup": post_startup}
 
 
 def add_kinds(parser):

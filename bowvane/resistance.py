@@ -124,12 +124,12 @@ def joined(text):
 
 
 def split_input_device(line, drain_net=DRAIN):
-    # x<name> d g s b model params, drain and source in either order
+    # x<name> d g s b model params, drain and source in either order; spice nets know no case
     words = line.split()
     if len(words) < 6 or words[0][0].lower() not in "xm" or words[5] != NFET:
         return None
-    drain, gate, source = words[1:4]
-    if gate != GATE or {drain, source} != {drain_net, SOURCE}:
+    drain, gate, source = (word.lower() for word in words[1:4])
+    if gate != GATE.lower() or {drain, source} != {drain_net.lower(), SOURCE.lower()}:
         return None
     return words
 
@@ -180,7 +180,7 @@ def insert_resistors(text, gate_ohm, source_ohm):
             if words is None:
                 continue
             words[2] = inner_gate
-            words[1:4:2] = [inner_source if node == SOURCE else node for node in words[1:4:2]]
+            words[1:4:2] = [inner_source if node.lower() == SOURCE.lower() else node for node in words[1:4:2]]
             lines[index] = " ".join(words)
             fingers += 1
         require(fingers > 0, f"{cell} has no {NFET} with gate {GATE} between {drain} and {SOURCE}")
@@ -296,6 +296,8 @@ def parse(arguments):
         description="runs a bench deck on $SIGNOFF_NETLIST with m1's calculated gate and source "
                     "resistance inserted, then prints its figures")
     parser.add_argument("deck", help="the bench's plain deck")
+    parser.add_argument("--as-extracted", action="store_true",
+                        help="runs the deck on $SIGNOFF_NETLIST as signoff gave it, without the resistance")
     post.add_kinds(parser)
     return parser.parse_args(arguments)
 
@@ -306,12 +308,19 @@ def main(arguments=None):
         folder = environment_path("SIGNOFF_DIR")
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
-        cells, fingers, gate_ohm, source_ohm = calculated_cells(folder, netlist)
-        run_deck(ROOT / options.deck, folder, header, cells)
+        if options.as_extracted:
+            run_deck(ROOT / options.deck, folder, header, netlist)
+        else:
+            cells, fingers, gate_ohm, source_ohm = calculated_cells(folder, netlist)
+            run_deck(ROOT / options.deck, folder, header, cells)
         figures = post.run(options)
     except MeasureError as error:
         print(f"bowvane.resistance {options.kind}: error: {error}", file=sys.stderr)
         return 1
+    if options.as_extracted:
+        print(f"{options.kind}: {netlist.name} as signoff gave it", file=sys.stderr)
+        print_figures(figures)
+        return 0
     print(f"{options.kind}: extraction plus calculated resistance of m1 "
           f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)",
           file=sys.stderr)

@@ -155,8 +155,79 @@ xmpd6 G2 off VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wake one-shot
-* 499 kohm, rt ct near 0.49 us tracks r2 (c1 + ct)
-xrt offb vt VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* rt, 72 units of rb in series like r2's, 489 kohm at tt, so that rt ct near 0.49 us tracks r2 (c1 + ct)
+xrt1 offb rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt6 rt5 rt6 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt7 rt6 rt7 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt8 rt7 rt8 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt10 rt9 rt10 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt12 rt11 rt12 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt13 rt12 rt13 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt14 rt13 rt14 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt15 rt14 rt15 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt16 rt15 rt16 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt17 rt16 rt17 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt18 rt17 rt18 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt19 rt18 rt19 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt20 rt19 rt20 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt21 rt20 rt21 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt22 rt21 rt22 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt23 rt22 rt23 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt24 rt23 rt24 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt25 rt24 rt25 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt26 rt25 rt26 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt27 rt26 rt27 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt28 rt27 rt28 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt29 rt28 rt29 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt30 rt29 rt30 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt31 rt30 rt31 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt32 rt31 rt32 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt33 rt32 rt33 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt34 rt33 rt34 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt35 rt34 rt35 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt36 rt35 rt36 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt37 rt36 rt37 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt38 rt37 rt38 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt39 rt38 rt39 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt40 rt39 rt40 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt41 rt40 rt41 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt42 rt41 rt42 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt43 rt42 rt43 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt44 rt43 rt44 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt45 rt44 rt45 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt46 rt45 rt46 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt47 rt46 rt47 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt48 rt47 rt48 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt49 rt48 rt49 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt50 rt49 rt50 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt51 rt50 rt51 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt52 rt51 rt52 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt53 rt52 rt53 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt54 rt53 rt54 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt55 rt54 rt55 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt56 rt55 rt56 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt57 rt56 rt57 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt58 rt57 rt58 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt59 rt58 rt59 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt60 rt59 rt60 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt61 rt60 rt61 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt62 rt61 rt62 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt63 rt62 rt63 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt64 rt63 rt64 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt65 rt64 rt65 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt66 rt65 rt66 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt67 rt66 rt67 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt68 rt67 rt68 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt69 rt68 rt69 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt70 rt69 rt70 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt71 rt70 rt71 VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xrt72 rt71 vt VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * about 1 pF timing mim
 xct vt VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * resets ct in about 2 ns while off is high, so the one-shot fires on pd or gs falling

@@ -9,16 +9,17 @@ xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pmos mirror
+* one interleaved row of 4.25 um fingers, the width of xmpo's, so that all four match
 * as wide as xmpb and xlift together, so the 1x side carries the whole k side current
-xmpa ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40
-+ ad=23.2 as=24.36 pd=171.6 ps=180.2
-* diode, three quarters of the k side current at the density of xmpa
-xmpb pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30
-+ ad=17.4 as=18.56 pd=128.7 ps=137.3
-* the last quarter of the k side current, through xlevel into pg
-xlift lift pg VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
-+ ad=5.8 as=6.96 pd=42.9 ps=51.48
-* iref copy near 1:7, 11.2 uA at tt
+xmpa ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=161.5 l=1 nf=38
++ ad=23.42 as=24.65 pd=172.5 ps=181.6
+* diode, 28 of the k side's 38 fingers at the density of xmpa
+xmpb pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=119 l=1 nf=28
++ ad=17.26 as=18.49 pd=127.1 ps=136.2
+* the other 10 fingers of the k side current, through xlevel into pg
+xlift lift pg VDD VDD sky130_fd_pr__pfet_01v8 w=42.5 l=1 nf=10
++ ad=6.163 as=7.395 pd=45.4 ps=54.48
+* iref copy near 1:9.5, 11.25 uA at tt
 xmpo IREF pg VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=1 nf=4
 + ad=2.465 as=3.697 pd=18.16 ps=27.24
 

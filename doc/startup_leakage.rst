@@ -20,3 +20,14 @@ Two earlier start-up circuits failed in plain ngspice runs of a 20 us supply ram
 pull-up gated by the reference's own NMOS gate line read a leakage state, with that line near 0.45 V
 and about 10 nA in the reference, as running, and never injected. A pull-up made of stacked diodes,
 drawing 1 to 9 nA, started the reference only 8 us after the ramp at ss.
+
+With the reference drawn and simulated from the whole macro's extraction, the planted fault no longer
+leaves it dead. The sense node then hangs between the off pull-up chain and the off sense device,
+and the extraction gives it and the chain's middle nodes wiring capacitance to the supply. During
+the ramp the sense follows the supply up through that coupling and the pull-up's leakage, reaches
+the injector's threshold, and the reference starts. At ss with a 10 ms ramp it started 7 ms into
+the ramp. With the 20 us ramp of the startup bench it starts at every corner, and with the 26 fF of
+wiring from the NMOS gate line to VDD taken out of the extraction it stayed dead at ss and sf_cold
+(startup bench on scratch copies with the fault applied to layout and schematic alike). The startup
+row therefore can't see this slip on the drawn reference. The fault stays in the configuration as a
+listed miss in signoff/pending, and the row holds on the clean design at every corner.

@@ -16,7 +16,7 @@ proc open_cell {name} {
 # each leaf prefixes its own to keep them apart in the macro
 proc save_cell {name} {
     foreach child [cellname list children $name] {
-        if {[string first ${name}_ $child] != 0} {cellname rename $child ${name}_$child}
+        if {[string match sky130_* $child]} {cellname rename $child ${name}_$child}
     }
     writeall force
     gds write $name
@@ -358,4 +358,18 @@ proc via {cut x y} {
 # ring sides joined on metal1
 proc bridge {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+# a matched row's order: each unit named must have its centroid within tolerance slots of the
+# row's centre, so that a slip in an order string stops the build
+proc centred {order units {tolerance 0.25}} {
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    foreach unit $units {
+        set places [lsearch -all -exact $order $unit]
+        if {[llength $places] == 0} {error "no unit $unit in the row [join $order {}]"}
+        set mean [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+        if {abs($mean - $centre) > $tolerance} {
+            error "unit $unit of the row [join $order {}] is centred at $mean, not $centre"
+        }
+    }
 }
