@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rfout source xdut.xmacro.xrf.d1 xdut.xmacro.xrf.s1
-tran 10n 1.37u
+tran 10n 1.182u
 let vout = v(rfout)
 let vsrc = v(source)
 let vds1 = v(xdut.xmacro.xrf.d1) - v(xdut.xmacro.xrf.s1)

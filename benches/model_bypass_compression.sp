@@ -38,7 +38,7 @@ save rfin g1 xmacro.xrf.d1 tank g2 xmacro.xrf.bpa xmacro.xrf.bpm vs4 rfout
 foreach number 0 1 2 3 4 5 6 7 8
   alterparam level={0.2+0.15*$number}
   reset
-  tran 5p 6.2n 0 5p
+  tran 10p 6.2n 0 10p
   let vin = v(rfin)
   let vg1 = v(g1)
   let vd1 = v(xmacro.xrf.d1)

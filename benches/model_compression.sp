@@ -37,7 +37,7 @@ save g2 rfout
 foreach number 0 1 2 3 4 5 6 7 8
   alterparam level={0.1m*1.4**$number}
   reset
-  tran 5p 10.1n 0 5p
+  tran 10p 10.1n 0 10p
   let vg2 = v(g2)
   let vout = v(rfout)
   wrdata compression_$number vg2 vout

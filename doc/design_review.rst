@@ -10,8 +10,10 @@ the trim loop that replaced M1's fixed mirror, by a reviewer who had no part in 
 the benches and small decks of their own at the corners, the crossings and over mismatch. Rows 26
 to 28 come from a review of the gain step's plan by one reviewer who had no part in it, by hand,
 by ladder models on the recorded S-parameters and by two short ngspice runs of an off amplifier
-with a trial bypass at tt. Each row gives the failing case, its severity, the fix and the test or
-run that covers it.
+with a trial bypass at tt. Rows 29 to 37 come from drawing the whole macro: each names a matching
+choice in the drawn reference and bias that a slip in their layout scripts would break, or a hazard
+of joining the leaves, with the run that covers it. Each row gives the failing case, its severity,
+the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +237,87 @@ run that covers it.
        rows ask S21 of -8 to 0 dB and NF of at most 8 dB. The reference and the bias keep
        running, so low gain draws 0.36 mA at tt (idd_low row, commit a10d7d9).
      - nf_low and s21_low rows at ss_hot and every corner; idd_low row at tt
+   * - 29
+     - The reference's 1x and K units are fingers of M1 whose ratio sets gm. A slip that put the two
+       1x units at one end of the row would give the 1:4 ratio a gradient error that no corner run
+       shows, since the models carry no gradient.
+     - medium
+     - The pair is one row of twelve 5 um fingers in the order d b b a b b b b a b b d, with a dummy
+       at each end. The order string drives the placement in layout/bowvane_ref.tcl, and the script
+       stops unless each group's centroid lies within a quarter of a slot of the row's centre.
+     - make layout (the centroid check); lvs of signoff/bowvane_ref.toml; the iref row at every
+       corner
+   * - 30
+     - RB sets gm, and R2 (C1 + Ct), the one-shot's RC and the bypass resistor must track it. A slip
+       that drew RB's units, R2, RB2, the bypass resistor or the one-shot's resistor at another
+       width or unit length would let the wake's timing drift from the RC that it bypasses over
+       corners.
+     - medium
+     - Every one of them is a string of identical res_high_po units of 0.35 by 6 um, in rows with
+       dummies at both ends. The one-shot's 500 um resistor became 72 units in the schematic too
+       (489 kohm against 487 kohm at tt), since lvs adds series lengths. The script checks that RB's
+       ten units are centred in their row.
+     - lvs of bowvane_ref, bowvane_bias and bowvane_macro; wake, wake_mismatch and gain_step rows at
+       every corner (wake at ss 0.404 us before and 0.402 us after the change, wake bench)
+   * - 31
+     - The reference's PMOS mirror copies the K side's current to the 1x side and to IREF. With four
+       devices of 160, 120, 40 and 17 um, no finger width divides all four, and a row that left
+       xmpo's fingers apart would copy IREF through a gradient.
+     - low
+     - All four are drawn in one row of 4.25 um fingers at l = 1, xmpa 161.5 um, xmpb 119 um and
+       xlift 42.5 um, so that xmpa still equals xmpb plus xlift. IREF rose by 0.7 to 1.8 % over the
+       corners. The script checks each device's centroid within 0.15 of a slot.
+     - make layout; the iref row at every corner; every row of signoff/bowvane.toml on the
+       extraction
+   * - 32
+     - M1's current is trimmed so that the sense finger, one finger of M1 at M1's drain voltage,
+       carries 1/60 of it, and the replica finger sets G1. A slip that drew them apart, or at
+       another finger geometry, would trim M1 to a current that no longer scales with its own
+       finger.
+     - medium
+     - xm1r and xsense are one generator row of 5 um fingers at l = 0.15, dummy, replica, sense,
+       dummy, sharing the VSS strip between them.
+     - lvs (their sizes); idd and s21 rows at every corner. Their adjacency is read from
+       layout/bowvane_bias.tcl, and no run checks a gradient
+   * - 33
+     - The trim amplifier's input pair and its mirror load set the offset between sense and target.
+       A slip that drew either pair as two blocks would add a gradient offset to M1's trimmed
+       current.
+     - low
+     - The input pair is drawn as sense, target, target, sense in 2.5 um fingers with dummies, and
+       the load as ABBA four times with dummies. The script checks the load's centroids.
+     - make layout; trim_loop_margin and trim_loop_margin_bypass rows at every corner; idd row
+   * - 34
+     - The sense and target load strings' ratio sets M1's current. A slip that drew them as two
+       separate strings would put the ratio at the mercy of a gradient.
+     - medium
+     - The 8 sense and 16 target units are interleaved target, sense, target eight times between
+       dummies, so both strings share the row's centre.
+     - lvs (unit counts and sizes); idd and s21_mismatch rows. The interleave is read from
+       layout/bowvane_bias.tcl, and no run checks a gradient
+   * - 35
+     - The bias's NMOS mirror from IREF (l = 2) and its PMOS mirror (l = 1) set M3, M5, the trim's
+       base current and G2's offset. A slip in either row's order would skew one copy against the
+       others.
+     - low
+     - Each mirror is one interdigitated row with dummies. The PMOS row is symmetric, and in the
+       NMOS row xmnin, xmn3 and xmnp share the centre while xtarget's odd ninth finger sits at the
+       end. The script checks both orders' centroids.
+     - make layout; s21 and idd rows at every corner
+   * - 36
+     - The macro's wires between leaves load rf nodes. G1 is M1's gate, and every femtofarad there
+       lowers the match's centre frequency (about 0.8 dB of S11 at 2.48 GHz for each 20 fF); G2 and
+       VS4 are M2's gate and the follower's output.
+     - medium
+     - G1 leaves the core on its left edge and runs 1 um wide on metal 4 down the side gap to its
+       track; G2, VS4, VBP and VBN run on metal 4 risers and metal 3 tracks in the channel under the
+       core, each net on its own track, ordered so that no riser from above crosses one from below.
+     - s11, s21, s11_ff_cold and s21_macro rows on the whole macro's extraction at every corner
+   * - 37
+     - PD and GS reach only gates in the macro and no diffusion, so a long wire on them collects
+       charge during etch with no path but thin gate oxide. signoff runs no antenna rules.
+     - medium
+     - Their risers are 0.8 um wide, and make check runs Magic's antenna check on the
+       whole macro, which fails on any violation.
+     - make antenna in make check (no violation); tests/test_antenna.py, where the planted
+       antenna_comb patch is reported

@@ -26,23 +26,29 @@ Q = 10 at 2.44 GHz and their series loss. Lg and C1 are chosen against the drawn
 capacitance with the bypass in place, and for the noise match (see Input match against the drawn
 gate in doc/).
 
-The RF core (bowvane_rf: M1 to M5, R1, C1, Cc, Co, the power-down switches and the gain step's
-bypass) is drawn by layout/bowvane_rf.tcl in Magic from the kit's own device generators, 206 by 65.5
-um. The reference and the bias distribution are schematics. The macro has no logic to synthesise: PD
-and GS act through transistor switches and a few transistor gates, and the wake is self-timed, so
-there is no RTL and no OpenROAD flow.
+The whole macro is drawn. Each leaf has its own Magic script from the kit's device generators: the
+RF core (bowvane_rf: M1 to M5, R1, C1, Cc, Co, the power-down switches and the gain step's bypass,
+206 by 65.5 um), the reference (bowvane_ref, 113 by 28.5 um) and the bias distribution
+(bowvane_bias, 106 by 70 um), each with the matching that its ratios need (see Design review,
+rows 29 to 35). The top cell bowvane_macro places the three leaves, wires them on metal 3 and metal
+4, and surrounds them with a ring of VSS on metal 2 under VDD on metal 5. It is 245 by 169.7 um
+(0.042 mm2), and Magic writes its LEF. The macro has no logic to synthesise: PD and GS act through
+transistor switches and a few transistor gates, and the wake is self-timed, so there is no RTL and
+no OpenROAD flow.
 
 A Verilog-A model of the macro without its coils, model/bowvane_core.va, gives its gain, input
 match, noise, compression and wake in high gain, and its bypass with its own compression in low
-gain, for system simulation. Its parameters are fitted at each corner
-from block runs of the extracted core (see Verilog-A model in doc/).
+gain, for system simulation. Its parameters are fitted at each corner from block runs of the
+whole macro's extraction (see Verilog-A model in doc/).
 
-![bowvane_rf](doc/bowvane_rf_layout.png)
+![bowvane_macro](doc/bowvane_macro_layout.png)
 
 ## Ports and modes
 
-The top subcircuit is `bowvane VDD VSS PD GS RFIN RFOUT` in circuits/bowvane.spice, which holds the
-three leaves and the two coils.
+The top subcircuit is `bowvane VDD VSS PD GS RFIN RFOUT` in circuits/bowvane.spice. It holds the
+drawn macro, `bowvane_macro VDD VSS PD GS RFIN TANK RFOUT` in circuits/bowvane_macro.spice, and the
+two coils. The macro's RFIN is the inner end of the gate coil (RFINC in the top subcircuit), and
+TANK is the node where the tank coil meets R1.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -64,6 +70,23 @@ switch, a shunt switch to VSS and a second series switch. Cb resonates with Lg o
 amplifier's capacitance is counted, so the input stays matched. In high gain the series switches
 are open and the shunt switch grounds their middle node. GS falling fires the wake one-shot as PD
 falling does (see Gain step in doc/).
+
+## Placing the macro
+
+A chip places bowvane_macro from the GDS and LEF that `make layout` writes to build/layout, with
+views/bowvane_macro.v as its black box in the chip's netlist and views/bowvane_macro.sym as its
+xschem symbol. The coils go outside the macro, as in the subcircuit bowvane on which every row is
+judged: Lg (7.0 nH, Q of 10) in series from the package's RF input to the macro's RFIN, and L2
+(4 nH, Q of 10) from TANK to VDD. Each RF pin has a VSS pin on metal 3 beside it for the coils'
+and the pads' return. VDD is the ring on metal 5, VSS the ring on metal 2, and PD and GS are on
+metal 4 at the bottom edge; the datasheet's Macro section gives every pin's edge and span, read
+from the LEF. PD and GS reach only transistor gates, and the LEF gives their gate area
+(ANTENNAGATEAREA) for the chip's antenna repair.
+
+```
+bowvane_macro lna (.VDD(vdd), .VSS(vss), .PD(lna_pd), .GS(lna_gs), .RFIN(lna_rfinc),
+                   .TANK(lna_tank), .RFOUT(lna_out));
+```
 
 ## Results
 
@@ -158,7 +181,8 @@ both configurations ended SIGNOFF PASS, with the same figures as the run behind 
 
 | Target | Runs |
 |---|---|
-| `make layout` | draws the core with Magic into build/layout (`make layout-png` renders doc/bowvane_rf_layout.png from it) |
+| `make layout` | draws the three leaves and the macro with Magic into build/layout, and the macro's LEF (`make layout-png` renders doc/bowvane_macro_layout.png and doc/bowvane_rf_layout.png from them) |
+| `make antenna` | Magic's antenna check on the macro, which signoff does not run; fails on any violation |
 | `make size` | sizing of M1 and M2 at tt and M3 at ss from M1's two-port and drain load in ngspice; prints one quantity a line (Cgs, Cgd, gm, Cout, f0, Ceff, Qf, Rf, Re[Zin], the sizes) |
 | `make sp CORNER=ss` | S-parameters, 0.1 to 20 GHz, read through scikit-rf; also vd2, vds5, the voltage across RB, the pair's VDS, pg and the supply current |
 | `make nf CORNER=ff` | NF from .noise with a noiseless 50 ohm source whose 290 K noise is added in the noise factor, then NFmin from a source-impedance sweep |
@@ -172,7 +196,7 @@ both configurations ended SIGNOFF PASS, with the same figures as the run behind 
 | `make test` | the Python tests alone |
 
 Every bench target runs one bench through `signoff sim` on signoff/bowvane.toml at the corner given
-by `CORNER` (default tt), with the drawn core extracted. The trim loop's benches are `signoff sim
+by `CORNER` (default tt), with the whole macro extracted. The trim loop's benches are `signoff sim
 signoff/bowvane.toml loop loop_bypass --corner tt`.
 
 ## Tools
@@ -180,20 +204,22 @@ signoff/bowvane.toml loop loop_bypass --corner tt`.
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
-| Magic 8.3 | draws the core from the kit's device generators; signoff runs its DRC and extraction |
+| Magic 8.3 | draws the leaves and the macro from the kit's device generators and writes the LEF; signoff runs its DRC and extraction; `make antenna` runs its antenna check |
 | netgen | LVS, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff; the layout picture |
 | OpenVAF | compiles the Verilog-A model to an OSDI device for ngspice |
+| xschem, Yosys | read the macro's symbol and black box in the views' tests |
 | Python 3.11 with numpy, scikit-rf and matplotlib (versions in requirements.txt) | measurements, sizing script, resistance calculation, the model's fit, the datasheet and its plots, tests (pytest) |
 | signoff | the project's sign-off; `make` and `make check` run it |
 | SKY130 (sky130A under PDK_ROOT) | device models, device generators, DRC rules and the standard-cell inverter that drives PD in the benches |
 
-signoff judges every row of the specification at every corner, signoff/bowvane_rf.toml judges the
-drawn core (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and s21_core), and
-`make signoff` runs both. The last line of each run is its verdict, and only SIGNOFF PASS is signed
-off. A row that fails while it stands in signoff/pending gives SIGNOFF OPEN. Both configurations
-end SIGNOFF PASS: the rows still listed in signoff/pending are stretch rows, which gate nothing, and
-items outside signoff's checks.
+signoff judges every row of the specification at every corner on the whole macro's extraction
+(signoff/bowvane.toml). Each drawn cell has a configuration of its own, with DRC in the kit's KLayout
+deck and Magic's full rules, LVS, extraction and one row on that cell alone: bowvane_ref.toml (the
+reference's output current, iref), bowvane_bias.toml (the trim loop's phase margin), bowvane_rf.toml
+(s21_core) and bowvane_macro.toml (the LEF check and s21_macro, S21 of the macro's extraction as it
+is). `make signoff` runs all five. The last line of each run is its verdict, and only SIGNOFF PASS is
+signed off. A row or fault that fails while it stands in signoff/pending gives SIGNOFF OPEN.
 
 ## Files
 
@@ -202,9 +228,13 @@ items outside signoff's checks.
 | circuits/bowvane_ref.spice | constant-gm beta-multiplier reference with start-up and power-down switches |
 | circuits/bowvane_bias.spice | M1's bias with its trim loop, mirrors for M3 and M5, R2, RB2, offset current, bypass switches, wake one-shot, PD and GS pull-downs |
 | circuits/bowvane_rf.spice | M1 to M5, R1, C1, Cc, Co, the PD switches and the gain step's bypass with its drivers, the schematic that the layout matches |
-| circuits/bowvane.spice | the top subcircuit with the three leaves and the two coils |
-| layout/bowvane_rf.tcl, layout/render.py | the core's Magic script; the picture's renderer |
-| benches/ | ngspice decks, one for each bench (sp_core.sp for the core's own configuration, model_*.sp for the model's block runs and its own runs, twotone*.sp and compression*.sp for linearity, *_low.sp and gain_step.sp for low gain) |
+| circuits/bowvane_macro.spice | the drawn macro with the three leaves, the schematic that its layout matches |
+| circuits/bowvane.spice | the top subcircuit with the macro and the two coils |
+| layout/bowvane_rf.tcl, bowvane_ref.tcl, bowvane_bias.tcl, bowvane_macro.tcl | each drawn cell's Magic script; the macro's script also writes its LEF |
+| layout/common.tcl | the drawing procedures that the scripts share, and the centroid check of a matched row's order |
+| layout/antenna.tcl, layout/render.py | Magic's antenna check on the macro; the pictures' renderer |
+| views/ | the macro's Verilog black box and xschem symbol |
+| benches/ | ngspice decks, one for each bench (sp_core.sp for the core's own configuration, iref.sp for the reference's, model_*.sp for the model's block runs and its own runs, twotone*.sp and compression*.sp for linearity, *_low.sp and gain_step.sp for low gain) |
 | model/bowvane_core.va | the Verilog-A model of the macro without its coils |
 | bowvane/measure.py, bowvane/post.py | measurements from the benches' output |
 | bowvane/resistance.py | M1's calculated gate and source resistance, inserted into a copy of the extraction for the RF benches of both gains, the linearity benches and the model |
@@ -213,7 +243,7 @@ items outside signoff's checks.
 | bowvane/model.py | the model bench: block runs, the fit, the model's runs and its comparison with the transistors |
 | bowvane/linearity.py | IIP3, third-order products and compression points from the two-tone and compression benches, and the compression_low bench |
 | bowvane/datasheet.py | the generator of doc/datasheet.md and its plots |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the five configurations, the locked limits and the pending list |
 | crossings/, linearity/ | the crossing and linearity configurations, outside CI |
-| tests/ | Python tests, their inputs in tests/cases and the planted faults in tests/faults (startup_dead in the reference, load_replica in the bias, caught by s21 and followed by the model, cc_unflipped in the layout, shunt_phase in the bypass of layout and schematic, caught by s21_low) |
-| doc/ | the datasheet (generated), the model, linearity, the design review table, the crossings, the layout picture and notes on design failures met while building |
+| tests/ | Python tests, their inputs in tests/cases and the planted faults in tests/faults, each in layout and schematic alike where it touches a drawn cell (startup_dead in the reference, now a listed miss; load_replica in the bias, caught by s21 and followed by the model; cc_unflipped in the core's layout, caught by lvs; shunt_phase in the bypass, caught by s21_low; antenna_comb on GS in the macro, caught by the antenna check in tests/test_antenna.py) |
+| doc/ | the datasheet (generated), the model, linearity, the design review table, the crossings, the layout pictures and notes on design failures met while building |
