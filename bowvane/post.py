@@ -104,8 +104,13 @@ def post_gain_step(folder, options):
     t, idd, g1, gs = (measure.real_column(columns, name, path) for name in ("time", "idd", "g1", "gs"))
     with located(path):
         falling = measure.wake_start(t, gs)
-        steady = np.nonzero((t < falling) & (gs >= 0.98 * gs.max()))[0]
-        require(steady.size > 0, "gs is never high before it falls")
+        # the window into low gain ends where gs leaves its level, ahead of the kit inverter's
+        # overshoot at the falling edge, which kicks the supply current of a quiet corner by 2%
+        high = gs[(t < falling) & (gs >= 0.98 * gs.max())]
+        require(high.size > 0, "gs is never high before it falls")
+        level = float(np.median(high))
+        steady = np.nonzero((t < falling) & (np.abs(gs - level) <= 1e-3 * level))[0]
+        require(steady.size > 0, "gs never holds its level before it falls")
         before = t <= t[steady[-1]]
         into_low = measure.settling_time(t[before], idd[before], g1[before], gs.max() - gs[before])
         into_high = measure.settling_time(t, idd, g1, gs)

@@ -138,8 +138,10 @@ Fit
 ---
 
 bowvane/model.py fits the parameters at each corner from block runs at that corner, on signoff's
-extraction of the drawn core with M1's calculated gate and source resistance, and the reference and
-bias as schematics. It never takes the whole circuit's S21, in either gain.
+flat extraction of the whole drawn macro with M1's calculated gate and source resistance. A block
+run drives or reads an inner node of the macro (G1, G2, VS4) through a zero-volt source from a node
+of the deck's own, since the blocks are no longer separate subcircuits. It never takes the whole
+circuit's S21, in either gain.
 
 .. list-table::
    :header-rows: 1

@@ -296,14 +296,7 @@ proc riser {x y1 y2} {
 
 
 # supply ring
-foreach layer {m1 m2} {
-    rect $layer 0 0 $width $ring
-    rect $layer 0 [expr {$height - $ring}] $width $height
-    rect $layer 0 0 $ring $height
-    rect $layer [expr {$width - $ring}] 0 $width $height
-}
-rect via1 0.2 0.2 [expr {$width - 0.2}] [expr {$ring - 0.2}]
-rect via1 0.2 [expr {$height - $ring + 0.2}] [expr {$width - 0.2}] [expr {$height - 0.2}]
+supply_ring $width $height $ring
 
 # gate rows
 lassign [inverter i 9.6 1 0.5] pd_in pdb_out n1 p1

@@ -105,14 +105,7 @@ proc to_ring {device j side} {
 
 
 # supply ring
-foreach layer {m1 m2} {
-    rect $layer 0 0 $width $ring
-    rect $layer 0 [expr {$height - $ring}] $width $height
-    rect $layer 0 0 $ring $height
-    rect $layer [expr {$width - $ring}] 0 $width $height
-}
-rect via1 0.2 0.2 [expr {$width - 0.2}] [expr {$ring - 0.2}]
-rect via1 0.2 [expr {$height - $ring + 0.2}] [expr {$width - 0.2}] [expr {$height - 0.2}]
+supply_ring $width $height $ring
 set vssx 20.0
 stack $vssx 0.1 [expr {$vssx + 4.0}] 1.4
 pin VSS m4 $vssx 0 [expr {$vssx + 4.0}] 1.4

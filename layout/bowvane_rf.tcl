@@ -58,14 +58,7 @@ proc mim_quad {name x y {units 4}} {
 }
 
 # supply ring
-foreach layer {m1 m2} {
-    rect $layer 0 0 $width $ring
-    rect $layer 0 [expr {$height - $ring}] $width $height
-    rect $layer 0 0 $ring $height
-    rect $layer [expr {$width - $ring}] 0 $width $height
-}
-rect via1 0.2 0.2 [expr {$width - 0.2}] [expr {$ring - 0.2}]
-rect via1 0.2 [expr {$height - $ring + 0.2}] [expr {$width - 0.2}] [expr {$height - 0.2}]
+supply_ring $width $height $ring
 pin VSS m2 0.2 0.2 1.2 1.2
 
 # c1

@@ -373,3 +373,15 @@ proc centred {order units {tolerance 0.25}} {
         }
     }
 }
+
+# a leaf's vss ring on metal1 and metal2 along its outline, joined by vias along the bottom and top
+proc supply_ring {width height ring} {
+    foreach layer {m1 m2} {
+        rect $layer 0 0 $width $ring
+        rect $layer 0 [expr {$height - $ring}] $width $height
+        rect $layer 0 0 $ring $height
+        rect $layer [expr {$width - $ring}] 0 $width $height
+    }
+    rect via1 0.2 0.2 [expr {$width - 0.2}] [expr {$ring - 0.2}]
+    rect via1 0.2 [expr {$height - $ring + 0.2}] [expr {$width - 0.2}] [expr {$height - 0.2}]
+}

@@ -219,9 +219,9 @@ def test_wake_post(tmp_path):
     assert result.returncode != 0 and "wake_3.txt: missing file" in result.stderr
 
 
-def gain_step_record(tau_low, tau_high, rise=1.5e-6, fall=3.0e-6, stop=4.5e-6):
+def gain_step_record(tau_low, tau_high, rise=1.5e-6, fall=3.0e-6, stop=4.5e-6, extra=()):
     generator = np.random.default_rng(11)
-    t = np.sort(np.concatenate([np.linspace(0, stop, 4501), generator.uniform(0, stop, 3000)]))
+    t = np.sort(np.concatenate([np.linspace(0, stop, 4501), generator.uniform(0, stop, 3000), extra]))
     gs = np.interp(t, [0, rise - 0.5e-9, rise + 0.5e-9, fall - 0.5e-9, fall + 0.5e-9, stop],
                    [0, 0, 1.8, 1.8, 0, 0])
     low = np.clip(t - rise, 0, None)
@@ -247,6 +247,20 @@ def test_gain_step_post(tmp_path):
     write_table(tmp_path / "gain_step.txt", ["time", "idd", "g1", "gs"], t, idd, g1, np.zeros_like(t))
     result = run_post("gain_step", tmp_path)
     assert result.returncode != 0 and "gain_step.txt" in result.stderr
+
+
+def test_gain_step_window_ends_before_the_falling_edge(tmp_path):
+    # the inverter lifts gs 0.4% over its level just ahead of the edge while the supply current
+    # already climbs 3%; that edge belongs to the way back into high gain
+    kick = np.linspace(3.0e-6 - 1.1e-9, 3.0e-6 - 0.5e-9, 13)
+    t, idd, g1, gs = gain_step_record(60e-9, 100e-9, extra=kick)
+    bump = (t >= kick[0]) & (t <= kick[-1])
+    gs[bump] *= 1.004
+    idd[bump] *= 1 + 0.03 * (t[bump] - kick[0]) / (kick[-1] - kick[0])
+    write_table(tmp_path / "gain_step.txt", ["time", "idd", "g1", "gs"], t, idd, g1, gs)
+    figures = figures_of(run_post("gain_step", tmp_path))
+    assert figures["gain_step_low_us"] == pytest.approx(0.06 * math.log(0.74 / 0.0002), rel=0.01)
+    assert figures["gain_step_high_us"] == pytest.approx(0.1 * math.log(0.74 / 0.015), rel=0.01)
 
 
 def tone_record(frequency=2.44e9, stop=25e-9):
