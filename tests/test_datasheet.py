@@ -279,7 +279,7 @@ def small_run(base):
             f"name,value,unit,block\ngain_db,{SWEEPS[('sp', corner)][2]},dB,bowvane\niip3_dbm,-8,dBm,bowvane\n")
     (base / "linearity.csv").write_text(linearity_text())
     return ["--config", str(config), "--run", str(run), "--linearity", str(base / "linearity.csv"),
-            "--lef", str(CASES / "macro.lef"), "--out", str(base / "out")]
+            "--lef", str(CASES / "macro_lef.txt"), "--out", str(base / "out")]
 
 
 def fails_with(options, base, capsys, message):
@@ -599,11 +599,11 @@ def test_garbled_linearity_fails(tmp_path, edit, message):
 
 
 def test_lef_pins_in_another_order_or_off_the_edge_fail(tmp_path):
-    text = (CASES / "macro.lef").read_text()
+    text = (CASES / "macro_lef.txt").read_text()
     order = ["VDD", "VSS", "PD", "GS", "RFIN", "TANK", "RFOUT"]
-    assert datasheet.macro_section(CASES / "macro.lef", order)[0] == "## Macro"
+    assert datasheet.macro_section(CASES / "macro_lef.txt", order)[0] == "## Macro"
     with pytest.raises(MeasureError, match="the macro's ports are"):
-        datasheet.macro_section(CASES / "macro.lef", order[1:] + order[:1])
+        datasheet.macro_section(CASES / "macro_lef.txt", order[1:] + order[:1])
     inside = tmp_path / "inside.lef"
     inside.write_text(text.replace("RECT 122.000 0.000 122.800 6.000", "RECT 122.000 1.000 122.800 6.000"))
     with pytest.raises(MeasureError, match="reaches no edge"):
