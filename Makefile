@@ -23,12 +23,9 @@ check: install test antenna signoff
 test:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any fail fails the target. The fault check shares -j among the
-# clean rerun of every row and each fault's run, so twice the cores keeps the clean rerun, the
-# longest part of ci, from running on a quarter of them once the faults' short runs are done
-JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# every configuration runs, and any fail fails the target
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # m1 and m2 from tt, m3 from ss
 size:
