@@ -18,11 +18,13 @@ Benches
 -------
 
 ``make linearity`` runs the benches of linearity/bowvane_linearity.toml at tt, ff, sf_cold and ss,
-outside CI. Every bench runs the whole circuit on the extracted core with M1's calculated gate and
+outside CI. Every bench runs the whole circuit on signoff's extraction with M1's calculated gate and
 source resistance, and drives the tones through 50 ohm into a 50 ohm load with 150 fF at each
 pad. Each level starts from the operating point. ``python3 -m bowvane.linearity summary`` then
 writes one row for each figure (linearity.csv) and one for each level of the low-gain sweep
-(levels.csv).
+(levels.csv). The run behind the datasheet's linearity tables was made on the whole macro's
+extraction (circuits and layout of commit 91d91cd, 20 runs in 39 minutes on 8 cores); the tables
+below come from earlier runs on the core alone extracted, as each names.
 
 .. list-table::
    :header-rows: 1
@@ -285,5 +287,6 @@ Ten times the follower's current gains only 1.6 dB, because the gain stage's own
 drain then limits, and halving the gain stage's current costs 3.6 dB of gain for 0.6 dB of IIP3.
 The row is out of reach at this gain and current and stays in signoff/pending as unmet, with its
 best figure of -21.99 dBm (ss_hot) and its worst of -24.78 dBm (ff) in the sign-off run of commit
-25d5e41. The gain
+25d5e41. With the whole macro drawn they are -21.34 dBm (ss_hot) and -24.43 dBm (sf_cold) in the CI
+run of commit 91d91cd. The gain
 step for strong signals, a mode planned after the specification, is the way to a higher IIP3.

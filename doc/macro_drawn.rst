@@ -57,8 +57,8 @@ Three traps of the tools met while drawing:
   case is therefore a comb on metal 4 (tests/faults/antenna_comb.patch), which gives an effective
   ratio of 1661 against 400.
 
-Drawing the reference and the bias moved these figures between the spec run on the macro of commit
-a36d16f and the sign-off run of commit 5d86a53 (reference and bias then as schematics): the least
+Drawing the reference and the bias moved these figures from the sign-off run of commit 5d86a53
+(reference and bias then as schematics) to the CI run of commit 91d91cd on a clean clone: the least
 S21 from 17.45 to 17.05 dB (ss), the worst S11 from -13.17 to -12.70 dB (ff), the highest NF from
 3.24 to 3.33 dB (ss_hot), the trim loop's phase margin from 57.1 to 52.6 deg (ss), the worst wake
 over mismatch from 0.76 to 0.83 us (ss, sample 7), and the worst low-gain S11 from -12.25 to

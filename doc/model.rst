@@ -247,10 +247,9 @@ and runs the bench at one corner.
 Results
 -------
 
-The figures below come from the model bench through signoff sim (``signoff sim
-signoff/bowvane.toml model --corner CORNER --samples 0 -j 1``), one corner at a time, on signoff's
-extraction of the drawn core with the bypass plus M1's calculated gate and source resistance, with
-the reference and bias as schematics. CPU is the bench's own time with ngspice's.
+The figures below come from the model bench in the CI run of commit 91d91cd on a clean clone, on
+signoff's flat extraction of the whole drawn macro plus M1's calculated gate and source resistance.
+CPU is the bench's own time with ngspice's, with eight runs sharing the machine's cores.
 
 .. list-table::
    :header-rows: 1
@@ -267,60 +266,60 @@ the reference and bias as schematics. CPU is the bench's own time with ngspice's
      - switches' miss
      - CPU
    * - tt
-     - 0.077 dB
+     - 0.107 dB
      - 0.006 dB
-     - 0.008 dB
-     - -5.256 dB
-     - -5.251 dB
-     - 0.003 dB
-     - 1.0%
-     - 12%
-     - 6.2%
-     - 103 s
-   * - ss
-     - 0.076 dB
-     - 0.002 dB
-     - 0.005 dB
-     - -5.187 dB
-     - -5.185 dB
-     - 0.000 dB
-     - 1.0%
-     - 14%
-     - 16%
-     - 135 s
-   * - ss_hot
-     - 0.073 dB
-     - 0.010 dB
-     - 0.013 dB
-     - -5.767 dB
-     - -5.757 dB
-     - 0.002 dB
-     - 1.8%
-     - 16%
-     - 15%
-     - 104 s
-   * - ff
-     - 0.088 dB
      - 0.009 dB
-     - 0.011 dB
-     - -5.646 dB
-     - -5.637 dB
-     - 0.007 dB
-     - 3.5%
-     - 13%
-     - 6.5%
-     - 120 s
-   * - sf_cold
-     - 0.063 dB
+     - -5.475 dB
+     - -5.469 dB
+     - 0.003 dB
+     - 0.9%
+     - 12%
+     - 6.4%
+     - 234 s
+   * - ss
+     - 0.102 dB
      - 0.002 dB
      - 0.005 dB
-     - -4.671 dB
-     - -4.669 dB
+     - -5.411 dB
+     - -5.409 dB
      - 0.001 dB
      - 1.1%
      - 13%
-     - 12%
-     - 119 s
+     - 15.7%
+     - 240 s
+   * - ss_hot
+     - 0.099 dB
+     - 0.011 dB
+     - 0.013 dB
+     - -5.973 dB
+     - -5.963 dB
+     - 0.001 dB
+     - 1.8%
+     - 16%
+     - 14.6%
+     - 238 s
+   * - ff
+     - 0.120 dB
+     - 0.010 dB
+     - 0.012 dB
+     - -5.848 dB
+     - -5.838 dB
+     - 0.006 dB
+     - 3.2%
+     - 13%
+     - 6.9%
+     - 233 s
+   * - sf_cold
+     - 0.089 dB
+     - 0.002 dB
+     - 0.005 dB
+     - -4.886 dB
+     - -4.884 dB
+     - 0.000 dB
+     - 1.3%
+     - 13%
+     - 11.8%
+     - 236 s
 
 The parameters in low gain at tt and ss_hot from the same runs (model_parameters.csv). Fitted
 elements may come out negative where they stand for a difference or for couplings that their
@@ -343,67 +342,67 @@ node's law leaves out.
      - 37.5 uS, 32.7 fF
    * - gsw1, csw1
      - first series switch
-     - 52.7 mS, 4.59 fF
-     - 37.6 mS, 5.82 fF
+     - 52.7 mS, 4.58 fF
+     - 37.6 mS, 5.81 fF
    * - gbm, cbm
      - bm to VSS, with the off shunt switch
      - 116 uS, 184 fF
-     - 115 uS, 206 fF
+     - 114 uS, 206 fF
    * - gsw2, csw2
      - second series switch
-     - 52.7 mS, 3.56 fF
-     - 37.6 mS, 4.98 fF
+     - 52.7 mS, 3.53 fF
+     - 37.6 mS, 4.96 fF
    * - vsat_sw
      - the series switches' saturation voltage
-     - 2.19 V
      - 2.14 V
+     - 2.09 V
    * - gbi, cbi
      - change of RFIN's shunt
-     - -7.13 uS, -30.1 fF
-     - -5.86 uS, -33.4 fF
+     - -7.11 uS, -30.1 fF
+     - -5.85 uS, -33.4 fF
    * - gbo, cbo
      - change of RFOUT's shunt
-     - 40.6 uS, 64.0 fF
-     - 37.7 uS, 67.6 fF
+     - 41.6 uS, 92.2 fF
+     - 39.0 uS, 96.1 fF
    * - ggs_off, cgs_off
      - M1's gate with R2, off
-     - 124 uS, 241 fF
-     - 123 uS, 240 fF
+     - 149 uS, 254 fF
+     - 147 uS, 253 fF
    * - cgd_off
      - M1's gate to drain, off
-     - 81.1 fF
-     - 78.5 fF
+     - 81.5 fF
+     - 78.7 fF
    * - gd1_off, cd1_off
      - M1's drain, off
-     - -64.5 uS, 121 fF
-     - -150 uS, 129 fF
+     - -51.6 uS, 121 fF
+     - -145 uS, 129 fF
    * - gg2_off, cg2_off, cgd2_off
      - M2's gate pulled to VSS, and to its drain
-     - 495 uS, 118 fF, 51.2 fF
-     - 320 uS, 110 fF, 59.0 fF
+     - 467 uS, 139 fF, 67.3 fF
+     - 291 uS, 130 fF, 76.1 fF
    * - gd2_off, cd2_off
      - d2 held low, with the follower's gate
-     - 1.30 mS, 347 fF
-     - 892 uS, 407 fF
+     - 1.74 mS, 459 fF
+     - 1.19 mS, 533 fF
    * - cgs4_off
      - the off follower's gate to VS4
-     - 73.5 fF
-     - 78.8 fF
+     - 97.9 fF
+     - 105 fF
    * - gs4_off, cs4_off
      - VS4 with the follower and its sink off
-     - 158 uS, 311 fF
-     - 180 uS, 345 fF
+     - 131 uS, 305 fF
+     - 159 uS, 339 fF
    * - beta_off, vth_off, vk_off, n_off
      - M1's off-state drain current
-     - 0.218 A/V^2, 0.58 V, 67.2 mV, 1.3
-     - 0.169 A/V^2, 0.585 V, 80.2 mV, 1.3
+     - 215 mA/V^2, 575 mV, 67.2 mV, 1.3
+     - 170 mA/V^2, 585 mV, 80.2 mV, 1.3
    * - cch_off, vq_off, vkq_off
      - M1's off-state gate charge
-     - 189 fF, 0.56 V, 110 mV
-     - 194 fF, 0.585 V, 132 mV
+     - 188 fF, 560 mV, 110 mV
+     - 193 fF, 585 mV, 132 mV
    * - ilow
      - supply current in low gain
-     - 363 uA
+     - 364 uA
      - 338 uA
 
 The gain in low gain through 50 ohm into 50 ohm, model against transistors, from the same runs
@@ -418,31 +417,31 @@ The gain in low gain through 50 ohm into 50 ohm, model against transistors, from
      - Transistors, ss_hot
      - Model, ss_hot
    * - -40 dBm
-     - -5.259 dB
-     - -5.263 dB
-     - -5.767 dB
-     - -5.775 dB
+     - -5.478 dB
+     - -5.483 dB
+     - -5.973 dB
+     - -5.983 dB
    * - -10 dBm
-     - -5.277 dB
-     - -5.278 dB
-     - -5.794 dB
-     - -5.800 dB
+     - -5.495 dB
+     - -5.497 dB
+     - -5.999 dB
+     - -6.007 dB
    * - 0 dBm
-     - -5.440 dB
-     - -5.392 dB
-     - -5.957 dB
-     - -5.918 dB
+     - -5.649 dB
+     - -5.610 dB
+     - -6.157 dB
+     - -6.122 dB
    * - +5 dBm
-     - -6.553 dB
-     - -6.151 dB
-     - -7.014 dB
-     - -6.574 dB
+     - -6.807 dB
+     - -6.383 dB
+     - -7.255 dB
+     - -6.774 dB
 
 Up to -10 dBm, the level at which the low-gain rows stop, model and transistors agree within
-0.01 dB, and the model's drop from -40 dBm is 0.015 dB against the transistors' 0.018 dB at tt.
+0.01 dB, and the model's drop from -40 dBm is 0.014 dB against the transistors' 0.018 dB at tt.
 Most of it is the switches': with vsat_sw set to 1 kV in a plain run of the same deck on the tt
-model, the drop is 0.003 dB. Above 0 dBm the model compresses less, 0.89 dB at +5 dBm where the
-transistors lose 1.29 dB at tt. At +5 dBm the transistors' G1 rectifies: in a plain run of the
+model of the core drawn alone, the drop was 0.003 dB. Above 0 dBm the model compresses less, 0.90 dB at +5 dBm where the
+transistors lose 1.33 dB at tt. At +5 dBm the transistors' G1 rectifies: in a plain run of the
 compression_low deck at tt with the +5 dBm tone added, G1 averages 0.35 V over the window against
 0.01 V at -10 dBm, and the lifted gate turns M1 on harder at the positive peaks. The model's g1
 stays at VSS, since the model carries no such rectification.
