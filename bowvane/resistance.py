@@ -309,22 +309,19 @@ def main(arguments=None):
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
         if options.as_extracted:
-            run_deck(ROOT / options.deck, folder, header, netlist)
+            cells, added, said = netlist, [], f"{netlist.name} as signoff gave it"
         else:
             cells, fingers, gate_ohm, source_ohm = calculated_cells(folder, netlist)
-            run_deck(ROOT / options.deck, folder, header, cells)
+            added = [("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm)]
+            said = (f"extraction plus calculated resistance of m1 ({fingers} devices, gate {gate_ohm:.3g} ohm, "
+                    f"source {source_ohm:.3g} ohm)")
+        run_deck(ROOT / options.deck, folder, header, cells)
         figures = post.run(options)
     except MeasureError as error:
         print(f"bowvane.resistance {options.kind}: error: {error}", file=sys.stderr)
         return 1
-    if options.as_extracted:
-        print(f"{options.kind}: {netlist.name} as signoff gave it", file=sys.stderr)
-        print_figures(figures)
-        return 0
-    print(f"{options.kind}: extraction plus calculated resistance of m1 "
-          f"({fingers} devices, gate {gate_ohm:.3g} ohm, source {source_ohm:.3g} ohm)",
-          file=sys.stderr)
-    print_figures([*figures, ("rgate_calc_ohm", gate_ohm), ("rsource_calc_ohm", source_ohm)])
+    print(f"{options.kind}: {said}", file=sys.stderr)
+    print_figures([*figures, *added])
     return 0
 
 

@@ -342,3 +342,16 @@ def test_nfmin_post(tmp_path):
     write_table(tmp_path / "nfmin.txt", ["rs", "xs", "inoise"], rs[1:], xs[1:], inoise[1:])
     result = run_post("nfmin", tmp_path)
     assert result.returncode != 0 and "first row" in result.stderr
+
+
+def test_startup_post_reads_the_ratio_and_fails_without_it(tmp_path):
+    (tmp_path / "startup.txt").write_text("iref_ratio = 0.9731\n")
+    assert figures_of(run_post("startup", tmp_path))["iref_ratio"] == pytest.approx(0.9731)
+    (tmp_path / "startup.txt").write_text("vramp = 0.07\n")
+    result = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "no iref_ratio" in result.stderr
+    (tmp_path / "startup.txt").write_text("iref_ratio = n/a\n")
+    assert run_post("startup", tmp_path).returncode != 0
+    (tmp_path / "startup.txt").unlink()
+    result = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "startup.txt" in result.stderr
