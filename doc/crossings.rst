@@ -6,9 +6,12 @@ The crossings that the specification's ranges allow were run outside CI with ``m
 Each block's shortest benches ran once at each crossing: sp, noise, wake, pd, startup and function
 in high gain, and sp_low, noise_low, pd_low and gain_step in low gain, on signoff's extraction of
 the whole drawn macro, with M1's calculated gate and source resistance added in the sp and noise
-benches of both gains and in the function bench. The run was made on the circuits of commit b610b86,
-and the figures are read from its run folders (build/crossings). Res and cap are both low or both
-high.
+benches of both gains and in the function bench. As for every RF row of the project, the sp and
+noise benches of both gains and the function bench put 150 fF from RFIN (the package side of Lg) and
+from RFOUT to VSS for the pads and return their 50 ohm load to VSS. The input match counts on that
+capacitance: without it S11 is worse in both gains, and low gain's S11 misses its -10 dB row at
+sf_cold. The run was made on the circuits of commit b610b86, and the figures are read from its run
+folders (build/crossings). Res and cap are both low or both high.
 
 Every row of the specification and every gain-step row that these benches judge holds at every
 crossing. In high gain the least S21 is 17.30 dB and the least transient gain 15.03 dB (fs_cold),

@@ -12,8 +12,9 @@ to 28 come from a review of the gain step's plan by one reviewer who had no part
 by ladder models on the recorded S-parameters and by two short ngspice runs of an off amplifier
 with a trial bypass at tt. Rows 29 to 37 come from drawing the whole macro: each names a matching
 choice in the drawn reference and bias that a slip in their layout scripts would break, or a hazard
-of joining the leaves, with the run that covers it. Each row gives the failing case, its severity,
-the fix and the test or run that covers it.
+of joining the leaves, with the run that covers it. Row 38 comes from reading the documents against
+the benches. Each row gives the failing case, its severity, the fix and the test or run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +322,9 @@ the fix and the test or run that covers it.
        whole macro, which fails on any violation.
      - make antenna in make check (no violation); tests/test_antenna.py, where the planted
        antenna_comb patch is reported
+   * - 38
+     - Documents omitted the 150 fF pads behind every RF row and called RFOUT AC coupled; low gain
+       needs RFOUT returned to VSS at dc.
+     - medium
+     - Stated in the README, datasheet and crossings note.
+     - no run; documents only

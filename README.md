@@ -57,7 +57,7 @@ TANK is the node where the tank coil meets R1.
 | PD | input | power-down, CMOS level of VDD, high = off |
 | GS | input | gain step, CMOS level of VDD, high = low gain; PD overrides it |
 | RFIN | input | RF input through the gate coil Lg, 50 ohm, AC coupled |
-| RFOUT | output | RF output from the follower through Co, 50 ohm, AC coupled |
+| RFOUT | output | RF output from the follower through Co, 50 ohm; in low gain the bypass switch sits on RFOUT after Co, so the load must return RFOUT to VSS at dc |
 
 | PD | GS | Mode | Supply current at tt |
 |---|---|---|---|
@@ -83,6 +83,17 @@ metal 4 at the bottom edge; the datasheet's Macro section gives every pin's edge
 from the LEF. PD and GS reach only transistor gates, and the LEF gives their gate area
 (ANTENNAGATEAREA) for the chip's antenna repair.
 
+Every RF row is taken with 150 fF from RFIN (the package side of Lg, not the macro's RFIN pin) and
+from RFOUT to VSS for the pads, and the chip's pads stand in their place. The input match counts on
+that capacitance: without it S11 is worse in both gains, and low gain's S11 misses its -10 dB row at
+sf_cold. In low gain the bypass's second series switch has its drain on RFOUT after Co, and nothing
+in the macro sets the dc level of the bypass's nodes, so the load must return RFOUT to VSS at dc:
+the series switches turn on only while RFOUT sits near 0 V, and with RFOUT held at 0.9 V low gain
+fails its S21 row at tt and ss. A next stage that biases its own input needs a coupling capacitor of
+its own, with RFOUT still returned to VSS on the macro's side. High gain does not depend on RFOUT's
+dc level. The project's benches run neither case: their pads are 150 fF and their 50 ohm load
+returns to VSS.
+
 ```
 bowvane_macro lna (.VDD(vdd), .VSS(vss), .PD(lna_pd), .GS(lna_gs), .RFIN(lna_rfinc),
                    .TANK(lna_tank), .RFOUT(lna_out));
@@ -100,9 +111,12 @@ ff (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap h
 figure the whole macro is signoff's flat, capacitance-only extraction of its drawn layout: the three
 leaves and the wiring between them. The sp, sp_low, noise, noise_low, nfmin, function,
 compression_low and model benches add M1's calculated gate and source resistance to that extraction
-("extracted + R" below), and the other benches use the extraction as it is. signoff's table prints
-every row of signoff/bowvane.toml as "on the schematic", although its values.csv and each run's
-netlist show the macro extracted (listed in signoff/pending).
+("extracted + R" below), and the other benches use the extraction as it is. Every RF row is taken
+with 150 fF from RFIN (the package side of Lg) and from RFOUT to VSS for the pads, and with the 50
+ohm load returned to VSS. The input match counts on that capacitance: without it S11 is worse in
+both gains, and low gain's S11 misses its -10 dB row at sf_cold (see Placing the macro). signoff's
+table prints every row of signoff/bowvane.toml as "on the schematic", although its values.csv and
+each run's netlist show the macro extracted (listed in signoff/pending).
 
 High gain (GS low):
 

@@ -17,7 +17,7 @@ The ports are those of the subcircuit bowvane in circuits/bowvane.spice, in this
 | PD | input | power-down, CMOS level of VDD, high = off |
 | GS | input | gain step, CMOS level of VDD, high = low gain, overridden by PD |
 | RFIN | input | RF input, 50 ohm, on the package side of Lg |
-| RFOUT | output | source-follower output into 50 ohm, DC blocked |
+| RFOUT | output | RF output from the follower through Co, 50 ohm; in low gain the bypass switch sits on RFOUT after Co, so the load must return RFOUT to VSS at dc |
 
 PD and GS select the mode as below. PD overrides GS, so the power-down current holds with GS at either level.
 
@@ -61,7 +61,7 @@ The macro runs from 1.62 to 1.98 V over -40 to 85 C. Every row is judged at the 
 
 ## Results
 
-Each figure comes from the folder spec/BENCH/WHERE of the sign-off run named in the first line. A row with mismatch samples shows its worst sample at each corner, and the worst column names the corner, sample or condition that gave the worst figure. The netlist is read from each run folder. In "extracted" the whole macro is signoff's capacitance-only extraction of its drawn layout, the three leaves and the wiring between them, and "extracted + R" adds M1's calculated gate and source resistance to it. The status is signoff's verdict on the row, and stretch rows gate nothing.
+Each figure comes from the folder spec/BENCH/WHERE of the sign-off run named in the first line. A row with mismatch samples shows its worst sample at each corner, and the worst column names the corner, sample or condition that gave the worst figure. The netlist is read from each run folder. In "extracted" the whole macro is signoff's capacitance-only extraction of its drawn layout, the three leaves and the wiring between them, and "extracted + R" adds M1's calculated gate and source resistance to it. Every RF row is taken with 150 fF from RFIN (the package side of Lg) and from RFOUT to VSS for the pads, and with the 50 ohm load returned to VSS. The input match counts on that capacitance: without it S11 is worse in both gains, and low gain's S11 misses its -10 dB row at sf_cold. The status is signoff's verdict on the row, and stretch rows gate nothing.
 
 ### High gain
 
