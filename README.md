@@ -198,8 +198,8 @@ then the same sign-off):
     make
     make check
 
-`make check` is the test command, and `.ci/run` calls it. On a clean clone of commit 21c1e83 beside
-the shared folder, with an empty HOME, `.ci/run` took 9 min 27 s on 8 cores: 200 tests passed,
+`make check` is the test command, and `.ci/run` calls it. On a clean clone of commit a1e78d5 beside
+the shared folder, with an empty HOME, `.ci/run` took 9 min 22 s on 8 cores: 201 tests passed,
 Magic's antenna check found no violation on the macro, bowvane_ref, bowvane_bias, bowvane_rf and
 bowvane_macro ended SIGNOFF PASS, and bowvane ended SIGNOFF OPEN on its one listed miss, the
 startup_dead fault, with every row met and the same figures as the run behind the datasheet.
