@@ -113,10 +113,9 @@ leaves and the wiring between them. The sp, sp_low, noise, noise_low, nfmin, fun
 compression_low and model benches add M1's calculated gate and source resistance to that extraction
 ("extracted + R" below), and the other benches use the extraction as it is. Every RF row is taken
 with 150 fF from RFIN (the package side of Lg) and from RFOUT to VSS for the pads, and with the 50
-ohm load returned to VSS. The input match counts on that capacitance: without it S11 is worse in
-both gains, and low gain's S11 misses its -10 dB row at sf_cold (see Placing the macro). signoff's
-table prints every row of signoff/bowvane.toml as "on the schematic", although its values.csv and
-each run's netlist show the macro extracted (listed in signoff/pending).
+ohm load returned to VSS; the input match counts on that capacitance (see Placing the macro).
+signoff's table prints every row of signoff/bowvane.toml as "on the schematic", although its
+values.csv and each run's netlist show the macro extracted (listed in signoff/pending).
 
 High gain (GS low):
 
